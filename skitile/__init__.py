@@ -1,0 +1,6 @@
+"""Checked SKY130 layout primitives."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"

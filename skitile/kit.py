@@ -1,0 +1,74 @@
+"""SKY130 layers and rules"""
+
+import os
+from pathlib import Path
+
+# GDS layer and datatype
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+
+# text layers that name a net on each conductor
+LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+# least sizes and spacings in nm
+LICON_SIZE, LICON_SPACE = 170, 170
+MCON_SIZE, MCON_SPACE = 170, 190
+VIA1_SIZE, VIA1_SPACE = 150, 170
+VIA1_ENCLOSURE, VIA1_END = 55, 85
+MET1_SPACE, MET2_SPACE = 140, 140
+MET1_WIDTH, MET2_WIDTH = 140, 140
+TAP_LICON_ENCLOSURE = 120
+IMPLANT_ENCLOSURE = 125
+NWELL_TAP_ENCLOSURE = 180
+DIFF_TAP_SPACE = 270
+GRID = 5
+
+# devices that Magic draws, with the least sizes of its generators in um
+DEVICES = {
+    "nfet_01v8": {"w": 0.42, "l": 0.15},
+    "pfet_01v8": {"w": 0.42, "l": 0.15},
+    "cap_mim_m3_1": {"w": 2.0, "l": 2.0},
+}
+LARGEST = {"cap_mim_m3_1": {"w": 30.0, "l": 30.0}}
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    if not (Path(root) / "sky130A").is_dir():
+        raise KitError(f"PDK_ROOT={root} holds no sky130A")
+    return Path(root)
+
+
+def magicrc():
+    return pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+def models():
+    return pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+def nm(microns):
+    return int(round(microns * 1000))

@@ -1,0 +1,295 @@
+"""Guard ring cases"""
+
+import json
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from skitile import geometry, kit, ring
+
+INNER = db.Box(-2000, -1500, 2000, 1500)
+OUTER = INNER.enlarged(ring.WIDTH, ring.WIDTH)
+
+# centre lines of the bottom, left and right sides
+BOTTOM = (OUTER.bottom + INNER.bottom) // 2
+LEFT, RIGHT = (OUTER.left + INNER.left) // 2, (OUTER.right + INNER.right) // 2
+
+CUTS = {"licon": (kit.LICON, kit.LICON_SIZE, kit.LICON_SIZE + kit.LICON_SPACE),
+        "mcon": (kit.MCON, kit.MCON_SIZE, kit.MCON_SIZE + kit.MCON_SPACE)}
+OTHER_GAP = 600  # a second, smaller run beside the one under test
+
+
+class Case:
+    """One cell with a small device in a ring tied to B, drawn as ring.draw draws it."""
+
+    def __init__(self, kind="p", name=None):
+        self.kind = kind
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name or f"ring_{kind}")
+        self.device = self.layout.create_cell(f"device_{kind}")
+
+        # draw a transistor in a subcell, so the check must flatten
+        implant = kit.NSDM if kind == "p" else kit.PSDM
+        geometry.box(self.layout, self.device, kit.DIFF, -600, -300, 600, 300)
+        geometry.box(self.layout, self.device, kit.POLY, -75, -500, 75, 500)
+        geometry.box(self.layout, self.device, implant, -725, -425, 725, 425)
+        self.place_device(0, 0)
+
+        self.ring = ring.draw(self.layout, self.cell, INNER, kind, "B")
+
+    def place_device(self, x, y):
+        self.cell.insert(db.CellInstArray(self.device.cell_index(), db.Trans(db.Vector(x, y))))
+
+    def shapes(self, pair):
+        return self.cell.shapes(geometry.layer(self.layout, pair))
+
+    def remove(self, pair, box):
+        """Cut a box out of every shape on one layer."""
+        kept = db.Region(self.shapes(pair)) - db.Region(box)
+        self.shapes(pair).clear()
+        self.shapes(pair).insert(kept)
+
+    def remove_cuts(self, pair, box):
+        """Delete the cuts whose centre lies in box."""
+        kept = [polygon for polygon in db.Region(self.shapes(pair)).each() if not box.contains(polygon.bbox().center())]
+        self.shapes(pair).clear()
+        for polygon in kept:
+            self.shapes(pair).insert(polygon)
+
+    def clear_labels(self):
+        self.shapes(kit.LABEL[kit.MET1]).clear()
+
+    def write(self, folder, name):
+        """Write the GDS and its ring statement; return the statement's path."""
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(folder / f"{name}.gds"))
+        box = lambda one: [value / 1000 for value in (one.left, one.bottom, one.right, one.top)]
+        statement = {"cell": self.cell.name, "layout": f"{name}.gds",
+                     "rings": [{"kind": self.kind, "port": "B", "inner_um": box(self.ring.inner), "outer_um": box(self.ring.outer)}]}
+        path = folder / f"{name}.json"
+        path.write_text(json.dumps(statement, indent=1) + "\n")
+        return path
+
+
+def clean(folder, kind):
+    return Case(kind).write(folder, f"clean_{kind}")
+
+
+def open_side(folder, kind):
+    """The top side's tap, li and met1 left out between the corners, with its cuts left floating."""
+    case = Case(kind)
+    for pair in (kit.TAP, kit.LI, kit.MET1):
+        case.remove(pair, db.Box(INNER.left, INNER.top, INNER.right, OUTER.top))
+    return case.write(folder, f"open_{kind}")
+
+
+def open_twice(folder, order):
+    """Two breaks of unequal length, the longer on the top side ("first") or on the bottom side ("last")."""
+    case = Case("p")
+    top, bottom = (600, 200) if order == "first" else (200, 600)
+    for pair in (kit.TAP, kit.LI, kit.MET1):
+        case.remove(pair, db.Box(-top, INNER.top, top, OUTER.top))
+        case.remove(pair, db.Box(-bottom, OUTER.bottom, bottom, INNER.bottom))
+    return case.write(folder, f"open_twice_{order}")
+
+
+def bare_side(folder, kind, cut):
+    """The left side without one kind of cut, corners included."""
+    case = Case(kind)
+    case.remove_cuts(CUTS[cut][0], db.Box(OUTER.left, OUTER.bottom, INNER.left, OUTER.top))
+    return case.write(folder, f"bare_{cut}_{kind}")
+
+
+def fill(start, stop, pitch):
+    """Stations after start up to stop, evenly spread on the grid and at least pitch apart."""
+    count = max(1, (stop - start) // pitch)
+    step = (stop - start) // count // kit.GRID * kit.GRID
+    return [start + step * number for number in range(1, count)] + [stop]
+
+
+def cut_run(folder, cut, run, order):
+    """The bottom row of one cut redrawn with one long run and a shorter one beside it.
+
+    order "first" puts the long run at the left corner cut, "last" at the right corner cut and
+    "corner" drops the left corner cut, so the long run starts at the corner itself.
+    """
+    pair, size, pitch = CUTS[cut]
+    span = RIGHT - LEFT
+    stations = [0, run, run + OTHER_GAP] + fill(run + OTHER_GAP, span, pitch)
+    if order == "last":
+        stations = sorted(span - station for station in stations)
+    if order == "corner":
+        stations = stations[1:]
+
+    case = Case("p")
+    case.remove_cuts(pair, db.Box(OUTER.left, OUTER.bottom, OUTER.right, INNER.bottom))
+    for station in stations:
+        geometry.square(case.layout, case.cell, pair, LEFT + station, BOTTOM, size)
+    return case.write(folder, f"run_{cut}_{run}_{order}")
+
+
+def run_middle(run, order):
+    """The place, in nm along the bottom centre line, where cut_run puts its long run's middle."""
+    return RIGHT - run / 2 if order == "last" else LEFT + run / 2
+
+
+def missing_cut(folder, statement, cut, side):
+    """A copy of a built cell with the middle cut of one side's row deleted."""
+    built = json.loads(Path(statement).read_text())
+    declared = built["rings"][0]
+    inner, outer = (db.Box(*(round(value * 1000) for value in declared[key])) for key in ("inner_um", "outer_um"))
+    bars = {"bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+            "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+            "left": db.Box(outer.left, outer.bottom, inner.left, outer.top),
+            "right": db.Box(inner.right, outer.bottom, outer.right, outer.top)}
+
+    # read the layout from where the build wrote it, named from the statement's folder
+    source = Path(statement).resolve().parent / built["layout"]
+    layout = db.Layout()
+    layout.read(str(source))
+    shapes = layout.cell(built["cell"]).shapes(layout.layer(*CUTS[cut][0]))
+    row = sorted((shape for shape in shapes.each() if bars[side].contains(shape.bbox().center())),
+                 key=lambda shape: (shape.bbox().center().x, shape.bbox().center().y))
+    middle = row[len(row) // 2].bbox().center()
+    shapes.erase(row[len(row) // 2])
+
+    name = f"{built['cell']}_no_{cut}_{side}"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / f"{name}.gds"))
+    path = folder / f"{name}.json"
+    path.write_text(json.dumps(built | {"layout": f"{name}.gds"}, indent=1) + "\n")
+    return path, middle
+
+
+def moved_label(folder, kind):
+    """B labelled on a met1 island outside the ring instead of on the ring."""
+    case = Case(kind)
+    case.clear_labels()
+    geometry.box(case.layout, case.cell, kit.MET1, 3000, -250, 3500, 250)
+    geometry.label(case.layout, case.cell, kit.MET1, "B", 3250, 0)
+    return case.write(folder, f"moved_label_{kind}")
+
+
+def no_label(folder, kind):
+    case = Case(kind)
+    case.clear_labels()
+    return case.write(folder, f"no_label_{kind}")
+
+
+def via_label(folder):
+    """B labelled on met2 that reaches the ring's met1 through one via1."""
+    case = Case("p")
+    case.clear_labels()
+    x = LEFT
+    geometry.square(case.layout, case.cell, kit.VIA1, x, 0, kit.VIA1_SIZE)
+    geometry.box(case.layout, case.cell, kit.MET2, x - 200, -200, x - 200 + 2000, 200)
+    geometry.label(case.layout, case.cell, kit.MET2, "B", x + 1500, 0)
+    return case.write(folder, "via_label")
+
+
+def stray_device(folder, kind):
+    """A second device placed outside the ring."""
+    case = Case(kind)
+    case.place_device(4000, 0)
+    return case.write(folder, f"stray_device_{kind}")
+
+
+def metal_gap(folder, kind, cut):
+    """li or met1 removed across the top side in its middle, with the tap left whole."""
+    case = Case(kind)
+    case.remove({"li": kit.LI, "met1": kit.MET1}[cut], db.Box(-200, INNER.top, 200, OUTER.top))
+    return case.write(folder, f"gap_{cut}_{kind}")
+
+
+def narrow_li(folder, kind):
+    """li pulled back 20 nm from the top side's outer edge, which leaves no break."""
+    case = Case(kind)
+    case.remove(kit.LI, db.Box(OUTER.left, OUTER.top - 20, OUTER.right, OUTER.top))
+    return case.write(folder, f"narrow_li_{kind}")
+
+
+def open_well(folder):
+    """An n ring whose nwell is notched across its right side."""
+    case = Case("n")
+    case.remove(kit.NWELL, db.Box(INNER.right - 100, -400, OUTER.right + 400, 400))
+    return case.write(folder, "open_well")
+
+
+def missing_layout(folder):
+    path = Case("p").write(folder, "missing_layout")
+    (Path(folder) / "missing_layout.gds").unlink()
+    return path
+
+
+def truncated_layout(folder):
+    path = Case("p").write(folder, "truncated_layout")
+    gds = Path(folder) / "truncated_layout.gds"
+    data = gds.read_bytes()
+    gds.write_bytes(data[: len(data) // 2])
+    return path
+
+
+def text_layout(folder):
+    path = Case("p").write(folder, "text_layout")
+    (Path(folder) / "text_layout.gds").write_text("this file holds no layout\n")
+    return path
+
+
+def missing_statement(folder):
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    return Path(folder) / "absent.json"
+
+
+def garbled_statement(folder):
+    path = Case("p").write(folder, "garbled_statement")
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2])
+    return path
+
+
+def unknown_kind(folder):
+    path = Case("p").write(folder, "unknown_kind")
+    statement = json.loads(path.read_text())
+    statement["rings"][0]["kind"] = "q"
+    path.write_text(json.dumps(statement))
+    return path
+
+
+def no_rings(folder):
+    path = Case("p").write(folder, "no_rings")
+    statement = json.loads(path.read_text())
+    statement["rings"] = []
+    path.write_text(json.dumps(statement))
+    return path
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m tests.cases.rings FOLDER", file=sys.stderr)
+        return 2
+    folder = Path(argv[0])
+
+    # write every case once
+    written = []
+    for kind in ("p", "n"):
+        written += [clean(folder, kind), open_side(folder, kind), moved_label(folder, kind), no_label(folder, kind),
+                    stray_device(folder, kind), narrow_li(folder, kind)]
+        written += [bare_side(folder, kind, cut) for cut in CUTS]
+        written += [metal_gap(folder, kind, cut) for cut in ("li", "met1")]
+    for cut, (_, _, pitch) in CUTS.items():
+        for order in ("first", "last", "corner"):
+            written += [cut_run(folder, cut, 2 * pitch - 5, order), cut_run(folder, cut, 2 * pitch + 5, order)]
+    written += [open_twice(folder, "first"), open_twice(folder, "last"), via_label(folder), open_well(folder), missing_layout(folder), truncated_layout(folder), text_layout(folder),
+                garbled_statement(folder), unknown_kind(folder), no_rings(folder)]
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

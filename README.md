@@ -1,0 +1,40 @@
+# skitile
+
+skitile is a library of SKY130 layout primitives, generated from Python and checked for sign-off. Its first users are an integrated 1/3X switched-capacitor step-down converter, which makes a sub-threshold logic supply of about 0.57 V from a rectified 1.8 V input, and a capacitance-to-voltage front end that runs from that supply. Both are meant for wirelessly powered sensor chips.
+
+Every device is drawn by the kit's own Magic generators from a Tcl script that skitile renders. klayout.db places the devices and draws the guard rings, straps, combs, vias and port labels. Each cell's SPICE subcircuit is rendered from its own template by the same parameters, apart from the layout, so that LVS compares two independent descriptions.
+
+## Cells
+
+| Cell | Device | Size | Ports | Ring |
+|---|---|---|---|---|
+| switch_n16 | nfet_01v8, 2 fingers of 8 um, L = 0.15 um | 16 um | D G S B | p+ tap ring in the substrate, on B |
+| switch_p34 | pfet_01v8, 4 fingers of 8.5 um, L = 0.15 um | 34 um | D G S B | n+ tap ring in the n-well, on B |
+
+A switch has shared source and drain diffusions. Source and drain each leave on a met2 plate (S over the lower half of the fingers, D over the upper half), and the gate contacts at both ends of the fingers are joined by a met1 strap. Ports are labelled on metal in the top cell. The characterisation is in [doc/switch.rst](doc/switch.rst).
+
+The capacitor stack, the common-centroid pair, the mirror and the converter are not built yet; `signoff/pending` lists them.
+
+## Building and testing
+
+You need the machine's EDA tools on PATH (Magic, Netgen, KLayout, ngspice), `PDK_ROOT` naming the folder that holds sky130A, and `signoff`, the sign-off command that this project relies on. Two commands cover the work:
+
+| Command | Does |
+|---|---|
+| `make` | creates the Python environment in .venv, draws every device with Magic, assembles every cell with klayout.db and renders every netlist into build/ |
+| `make test` | runs pytest and then `signoff run signoff/skitile.toml`, and fails when either fails |
+
+The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `make check-rings` runs the guard-ring check on every built cell that declares a ring.
+
+The Python packages (numpy, scipy, spicelib, jinja2, pytest and klayout) come from PyPI, pinned in requirements.txt. `.ci/run` installs the Debian packages that the build uses and then calls `make test`.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| skitile/ | the package: kit layers and rules, the Magic runner, klayout.db helpers, the cells, the ring check |
+| skitile/templates/ | jinja2 templates of the Tcl scripts and SPICE subcircuits |
+| benches/ | ngspice decks that signoff runs |
+| signoff/ | skitile.toml, the locked limits, and the pending list |
+| tests/ | pytest tests; cases/ for inputs that the project writes, faults/ for planted patches |
+| doc/ | datasheets and the design review table |
