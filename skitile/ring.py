@@ -6,7 +6,7 @@ import klayout.db as db
 
 from . import geometry, kit
 
-WIDTH = 410  # licon with its tap enclosure on both sides
+WIDTH = kit.LICON_SIZE + 2 * kit.TAP_LICON_ENCLOSURE
 
 
 @dataclasses.dataclass(frozen=True)

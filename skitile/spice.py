@@ -41,7 +41,7 @@ def compose(deck, netlists, process, temp, vdd):
         lines = lines[:ends[-1]]
 
     # The corner's .param comes last, so it overrides the deck's default for hand runs.
-    models = kit.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    models = kit.models()
     lines += [f".include {Path(netlist).resolve()}" for netlist in netlists]
     lines += [f".lib {models} {process}", f".temp {temp}", f".param vdd={vdd}", ".end"]
     return "\n".join(lines) + "\n"
