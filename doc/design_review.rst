@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the converter and the front end went through a design review before any design work, and a second one later. This table keeps each finding with the test or run that covers it in the project. Where that part is not built yet, the entry says so, and the part stands in ``signoff/pending``.
+The plan of the converter and the front end was reviewed before any design work, and a second review of the plan followed. This table keeps each finding with the test or run that covers it in the project. Where that part is not built yet, the entry says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
