@@ -1,11 +1,12 @@
 # skitile build
 
+SHELL := /bin/bash
 PYTHON3 ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all build test pytest signoff check-rings clean
+.PHONY: all build test pytest signoff check-rings timing-capstack clean
 
 all: build
 
@@ -33,6 +34,22 @@ signoff: build
 
 check-rings: build
 	$(PYTHON) -m skitile.ringcheck
+
+# time 1 us of the extracted power array, driven at 10 MHz through a switch, with each of ngspice's solvers
+TIMING := build/timing
+timing-capstack: build
+	rm -rf $(TIMING) && mkdir -p $(TIMING)
+	time $(SIGNOFF) extract signoff/skitile.toml capstack_power switch_n16 --to $(TIMING)
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $(TIMING)/.spiceinit
+	@for solver in sparse klu; do \
+	  { echo "* capstack timing study with the $$solver solver, tt, 27 C"; \
+	    echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; echo ".temp 27"; \
+	    echo ".include capstack_power.spice"; echo ".include switch_n16.spice"; echo ".options $$solver"; \
+	    sed 1d benches/studies/capstack_timing.sp; } > $(TIMING)/$$solver.sp; \
+	  (cd $(TIMING) && ngspice -b $$solver.sp > $$solver.log 2>&1) || exit 1; \
+	  echo "$$solver: $$(grep -E '^top_(high|low)|Transient timepoints|Total analysis time' $(TIMING)/$$solver.log | tr -s ' ' | paste -sd ';')"; \
+	done
+	@echo "capstack_power: $$(grep -c '^X' $(TIMING)/capstack_power.spice) devices, $$(grep -c '^R' $(TIMING)/capstack_power.spice) resistors, $$(grep -c '^C' $(TIMING)/capstack_power.spice) capacitors"
 
 clean:
 	rm -rf build

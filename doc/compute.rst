@@ -3,6 +3,9 @@ Compute budget
 
 The whole sign-off run must stay within 30 minutes of wall time on 8 cores, and CI within 60 minutes. This page keeps the times that each release measured, with the run that made them. Every run below was made on 2026-12-21 on an 8-core machine.
 
+First release (switches)
+------------------------
+
 .. list-table::
    :header-rows: 1
    :widths: 40 20 40
@@ -30,3 +33,28 @@ The whole sign-off run must stay within 30 minutes of wall time on 8 cores, and 
      - with an empty HOME and CI=true; pytest took 34 s of it
 
 Note that the model loading differs by a factor of about 18 between the two ways of running the same bench. signoff includes only the files of the corner's section of ``sky130.lib.spice``, while ``skitile/spice.py`` reads the whole library with ``.lib``. The plan's per-run budgets assume 7 s to 10 s of start-up with the kit's models, so a run that signoff makes has that much more room for its transient.
+
+Capacitor stack
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - What
+     - Time
+     - Run
+   * - whole ``signoff run signoff/skitile.toml``
+     - 43.9 s wall (83.1 s user)
+     - with both capacitor stacks; pex 37 s, of which the "rc" extraction of ``capstack_power`` takes about 35 s, spec 38 s, drc 19 s
+   * - one run of bench capstack, as signoff runs it
+     - 1.0 s wall
+     - one AC analysis of five extracted arrays, ``run.log`` of tt_27
+   * - ``signoff extract`` of ``capstack_power`` and ``switch_n16`` with "rc"
+     - 35.4 s wall
+     - ``make timing-capstack``
+   * - 1 us of ``capstack_power`` driven at 10 MHz through ``switch_n16``
+     - 9.8 s CPU with Sparse, 3.4 s with KLU
+     - ``make timing-capstack``, ngspice's analysis time; ``doc/capstack.rst`` gives the counts and the first layout's 42.5 s
+
+One flying capacitor costs 13 % of the steady run's 0.75 CPU minutes over a 0.6 us window with ngspice's default solver, and 4.5 % with KLU. The converter's eight flying capacitors and C_L would take most of that budget, so the converter's benches should run with KLU and C_L should be split into arrays of about 140 pF.

@@ -31,7 +31,7 @@ The plan of the converter and the front end was reviewed before any design work,
      - The compute budget of a whole sign-off run does not close.
      - high
      - Budgets per run, short windows from initial conditions, long MOS-capacitor devices and switches with few wide fingers.
-     - The switches use 2 and 4 fingers of 8 um and more (``skitile/cells.py``). The times of this release are in ``doc/compute.rst``. The capacitor-stack and converter timings are not built yet.
+     - The switches use 2 and 4 fingers of 8 um and more (``skitile/cells.py``). The times of each release are in ``doc/compute.rst``. The capacitor stack's extraction and transient are timed by ``make timing-capstack`` (``doc/capstack.rst``, Simulation cost). One flying capacitor extracted with "rc" took 42.5 s of CPU for 1 us with one pair of pfets under every unit. The stack now runs one pair of long pfets under each column of up to four rows, and takes 9.8 s (3.4 s with KLU), which is still 13 % (4.5 %) of the steady budget for a 0.6 us window. The converter's timing is not built yet.
    * - 5
      - At VIN = 1.98 V the devices across VIN leave the models' 1.95 V range, and a fast line step can forward-bias S1's well.
      - high
@@ -85,3 +85,36 @@ Cases of the second review
      - high
      - The model draws IOUT/3 plus a loss current from VIN, tabulated over corner and VIN from the extracted runs. Its bench compares input current as well as VOUT.
      - Not built yet (``plan:view:verilog_a``, ``plan:bench:verilog_a_model``).
+
+Cases of the review of the revised clock generator
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A self-biased MOS-only reference stays at zero current while VIN ramps up, so the ring never starts.
+     - high
+     - A start-up circuit that draws nothing once the reference runs, and a clock bench that ramps VIN from 0 V with every bias node at 0 V.
+     - Not built yet (``plan:bench:clock``).
+   * - 14
+     - A ring at 4f with a mock stage took twice the steady budget at the step that 1 % frequency accuracy needs.
+     - high
+     - The ring runs at 2f, and one extracted steady run with the phase source is timed before the benches are written in full.
+     - Not built yet. The capacitor stack's own cost is recorded in ``doc/capstack.rst``.
+   * - 15
+     - The first phase source drew 17 uW at tt, 27 C and 29.9 uW at ff, 125 C, which takes efficiency below its target at ff, 125 C.
+     - medium
+     - Ring and flops at 2f, 12 uW at tt and 22 uW at ff, 125 C on the extracted layout, and the sizing code takes each corner's measured power.
+     - Not built yet (``plan:bench:clock``, ``plan:check:sizing``).
+   * - 16
+     - The sizing assumed 50 % duty, while the phases last 0.6 and 0.4 of the period.
+     - low
+     - R_FSL uses each phase's duty, and each switch is sized by the square root of rho / D.
+     - Not built yet (``plan:check:sizing``).

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import BUILD, cells, schematic, switch
+from . import BUILD, capstack, cells, schematic, switch
 from .kit import KitError
 from .magic import GenerationError
 
@@ -24,7 +24,7 @@ def ring_statement(cell, gds, rings):
 
 
 def build_cell(cell, folder):
-    layout, top, rings = switch.build(cell)
+    layout, top, rings = (capstack if isinstance(cell, cells.CapStack) else switch).build(cell)
     gds = folder / "gds" / f"{cell.name}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds))

@@ -1,6 +1,11 @@
 """The library's cells at their signed-off sizes"""
 
 import dataclasses
+import math
+
+# A MOS capacitor runs under up to STACK_ROWS rows of MiM units, which stand ROW_GAP um apart over it.
+STACK_ROWS = 4
+ROW_GAP = 1.0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -25,11 +30,69 @@ class Switch:
         return "n" if self.kind.startswith("pfet") else "p"
 
 
+@dataclasses.dataclass(frozen=True)
+class CapStack:
+    """MiM units of unit x unit um over pfet MOS capacitors in accumulation, in one n-well.
+
+    Each column of units stands over two pfets whose diffusion is half the unit wide, so L = unit / 2 less
+    the two 0.29 um source and drain stripes. One pair of pfets runs under a stack of rows, so the extracted
+    array has few device terminals. The dummy ring, when on, adds a unit on every side, and its rows get
+    pfets of their own.
+    """
+
+    name: str
+    rows: int
+    columns: int
+    unit: float = 30.0
+    dummies: bool = False
+    mos: bool = True
+
+    ports = ("TOP", "BOT", "SUB")
+    template = "capstack.spice.j2"
+
+    def __post_init__(self):
+        if self.rows < 1 or self.columns < 1:
+            raise ValueError(f"{self.name}: an array needs at least one row and one column")
+        hundredths = self.unit * 100
+        if not 2.0 <= self.unit <= 30.0 or abs(hundredths - round(hundredths)) > 1e-6 or round(hundredths) % 2:
+            raise ValueError(f"{self.name}: unit {self.unit:g} um is not an even multiple of 10 nm from 2 um to 30 um")
+
+    @property
+    def mos_length(self):
+        return round(self.unit / 2 - 0.58, 3)
+
+    @property
+    def grid_rows(self):
+        return self.rows + 2 * self.dummies
+
+    @property
+    def grid_columns(self):
+        return self.columns + 2 * self.dummies
+
+    @property
+    def stacks(self):
+        """The rows that share one pair of pfets in each column, as (first row, row count)."""
+        first, last = (1, self.grid_rows - 1) if self.dummies else (0, self.grid_rows)
+        count = math.ceil((last - first) / STACK_ROWS)
+        sizes = [(last - first) // count + (index < (last - first) % count) for index in range(count)]
+        runs = [(first + sum(sizes[:index]), size) for index, size in enumerate(sizes)]
+        return ([(0, 1)] + runs + [(self.grid_rows - 1, 1)]) if self.dummies else runs
+
+    def mos_width(self, rows):
+        return round(rows * self.unit + (rows - 1) * ROW_GAP, 3)
+
+    def is_dummy(self, row, column):
+        return self.dummies and (row in (0, self.grid_rows - 1) or column in (0, self.grid_columns - 1))
+
+
 # S3, S6 and S8 take 16 um of nfet, and S2 34 um of pfet
+# capstack_power is one flying capacitor of one converter cell; capstack_matched is the front end's MiM array
 CELLS = {
     cell.name: cell
     for cell in (
         Switch("switch_n16", "nfet_01v8", 8.0, 0.15, 2),
         Switch("switch_p34", "pfet_01v8", 8.5, 0.15, 4),
+        CapStack("capstack_power", 4, 4, unit=30.0),
+        CapStack("capstack_matched", 4, 4, unit=10.0, dummies=True, mos=False),
     )
 }

@@ -16,12 +16,15 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 
 # text layers that name a net on each conductor
-LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # least sizes and spacings in nm
 LICON_SIZE, LICON_SPACE = 170, 170

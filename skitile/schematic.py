@@ -6,7 +6,7 @@ from .templates import render
 
 
 def netlist(cell):
-    return render(cell.template, **dataclasses.asdict(cell))
+    return render(cell.template, cell=cell, **dataclasses.asdict(cell))
 
 
 def write(cell, folder):

@@ -10,10 +10,14 @@ Every device is drawn by the kit's own Magic generators from a Tcl script that s
 |---|---|---|---|---|
 | switch_n16 | nfet_01v8, 2 fingers of 8 um, L = 0.15 um | 16 um | D G S B | p+ tap ring in the substrate, on B |
 | switch_p34 | pfet_01v8, 4 fingers of 8.5 um, L = 0.15 um | 34 um | D G S B | n+ tap ring in the n-well, on B |
+| capstack_power | 4 x 4 cap_mim_m3_1 of 30 um over 8 pfet_01v8 MOS capacitors (W = 123 um, L = 14.42 um) | 138 pF at 0.6 V | TOP BOT SUB | n+ ring of the n-well on BOT, p+ ring on SUB |
+| capstack_matched | 4 x 4 cap_mim_m3_1 of 10 um in a ring of 20 dummies on BOT, over the n-well | 3.56 pF | TOP BOT SUB | n+ ring of the n-well on BOT, p+ ring on SUB |
 
 A switch has shared source and drain diffusions. Source and drain each leave on a met2 plate (S over the lower half of the fingers, D over the upper half), and the gate contacts at both ends of the fingers are joined by a met1 strap. Ports are labelled on metal in the top cell. The characterisation is in [doc/switch.rst](doc/switch.rst).
 
-The capacitor stack, the common-centroid pair, the mirror and the converter are not built yet; `signoff/pending` lists them.
+A capacitor stack puts MiM units over pfet MOS capacitors in accumulation, with the gates on TOP and the n-well on BOT, so TOP must stay above BOT. Its structure, options and figures are in [doc/capstack.rst](doc/capstack.rst).
+
+The common-centroid pair, the mirror and the converter are not built yet; `signoff/pending` lists them.
 
 ## Building and testing
 
@@ -24,7 +28,7 @@ You need the machine's EDA tools on PATH (Magic, Netgen, KLayout, ngspice), `PDK
 | `make` | creates the Python environment in .venv, draws every device with Magic, assembles every cell with klayout.db and renders every netlist into build/ |
 | `make test` | runs pytest and then `signoff run signoff/skitile.toml`, and fails when either fails |
 
-The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `make check-rings` runs the guard-ring check on every built cell that declares a ring.
+The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `make check-rings` runs the guard-ring check on every built cell that declares a ring, and `make timing-capstack` times the extraction and a 1 us transient of `capstack_power`.
 
 The Python packages (numpy, scipy, spicelib, jinja2, pytest and klayout) come from PyPI, pinned in requirements.txt. `.ci/run` installs the Debian packages that the build uses and then calls `make test`.
 
@@ -34,7 +38,7 @@ The Python packages (numpy, scipy, spicelib, jinja2, pytest and klayout) come fr
 |---|---|
 | skitile/ | the package: kit layers and rules, the Magic runner, klayout.db helpers, the cells, the ring check |
 | skitile/templates/ | jinja2 templates of the Tcl scripts and SPICE subcircuits |
-| benches/ | ngspice decks that signoff runs |
+| benches/ | ngspice decks that signoff runs; studies/ holds decks that are run by hand or by a make target |
 | signoff/ | skitile.toml, the locked limits, and the pending list |
 | tests/ | pytest tests; cases/ for inputs that the project writes, faults/ for planted patches |
 | doc/ | datasheets and the design review table |
