@@ -12,7 +12,7 @@ All active units share one met3 sheet on TOP. The units stand 1.9 um apart in x,
 
 Under each column of a stack, two pfets run the whole height of the stack. Their diffusion is half the unit wide, so L = unit / 2 - 0.58 um (14.42 um for a 30 um unit) and W is the stack's height (123 um for four rows of 30 um). A stack holds up to four rows, and stacks stand 1.3 um apart for the gate heads. Each gate strap is taken up to the TOP sheet through via1, met2 and via2, 0.22 um clear of every capm, where Magic's rules ask for 0.1 um. The pfets of ``capstack_power`` fall in the kit's longest bin (L from 8 um to 20.2 um, W from 7 um up).
 
-An n+ tap stripe runs between the two pfets of each column and along every boundary between columns. Each stripe lies under a BOT band of met1 and met2 that also takes the pfets' source and drain. The n+ ring of the n-well closes the stripes at the ends and carries met2 along its top and bottom. A p+ ring on SUB surrounds the n-well.
+An n+ tap stripe runs between the two pfets of each column and along every boundary between columns. Each stripe lies under a BOT band of met1 and met2 that also takes the pfets' source and drain. The n+ ring of the n-well surrounds the stripes 0.27 um from their ends, the bands join it on met1 and met2, and it carries met2 along its top and bottom. A p+ ring on SUB surrounds the n-well.
 
 BOT reaches the units' met4 in two ways. Without dummies, a met3 island 1.34 um outside the TOP sheet carries BOT from a met4 bus, which joins the columns at the top and bottom of the array, down through via2 to met2 over the n ring. With dummies, the dummies' met3 plate is on BOT and reaches the ring through via2 at its outer edge.
 
