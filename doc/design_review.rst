@@ -78,8 +78,8 @@ Cases of the second review
    * - 11
      - The clock ring has a stopped state with p = n in every stage, which none of the planned benches starts from.
      - high
-     - Open. A schematic study at tt, 27 C held the stopped state, and the ring fell into it from its own DC point. A stronger starved pair and a small unstarved pair each removed the state but froze the ring with p and n apart. The clock generator must have no stable state with p = n in any stage.
-     - The clock bench must start from both stopped states at every corner (``plan:bench:clock_stopped_start``). Study: ``doc/studies/clock_ring_stopped.rst``.
+     - A schematic study at tt, 27 C held the stopped state, and the ring fell into it from its own DC point. A stronger starved pair and a small unstarved pair each removed the state but froze the ring with p and n apart. The revised plan (architecture, section 1.5) drops this ring for a 5-stage single-ended ring at 2f with a toggling flop and three followers, which have no stopped or illegal state.
+     - Not built yet. The clock bench must start from every forced state and from a VIN ramp at every corner (``plan:bench:clock``, ``plan:bench:clock_forced_starts``). Study of the dropped ring: ``doc/studies/clock_ring_stopped.rst``.
    * - 12
      - The planned Verilog-A model sets VOUT only and draws no current from VIN, so a user's rectifier looks unloaded, and a VOUT-only comparison passes it.
      - high

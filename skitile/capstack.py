@@ -13,23 +13,16 @@ GAP_Y_STACK = kit.nm(cells.ROW_GAP)  # between rows over the same MOS capacitors
 GAP_X_APART = 3100  # between a dummy and an active unit, whose bottom plates are different nets
 GAP_Y_APART = 2000
 
-DIFF_TAP_SPACE = 270
 TAP_HALF = ring.WIDTH // 2
-DEVICE_OFFSET = TAP_HALF + DIFF_TAP_SPACE  # from a tap's centre line to the diffusion beside it
+DEVICE_OFFSET = TAP_HALF + kit.DIFF_TAP_SPACE  # from a tap's centre line to the diffusion beside it
 BAND_OVERLAP = 160  # met1 band past a diffusion edge, 150 nm clear of the gate straps
 RING_GAP_Y = 800  # from the outer MiM edge to the inner edge of the n ring, clear of the gate heads
-NWELL_ENCLOSURE = kit.NWELL_TAP_ENCLOSURE
-NWELL_PTAP_SPACE = 340
 
-# met3 beyond the MiM plates, and the clearances that the kit asks of metal3 near a MiM
+# met3 beyond the MiM plates, and the BOT island below the sheet
 SHEET_MARGIN_Y = 500
-MIM_UNRELATED_METAL3 = 1340
-WIDE_METAL3_SPACE = 400
 ISLAND_HEIGHT = 800
 
-# gate contact stacks and cuts
-VIA2_SIZE = 200
-VIA3_SIZE = 200
+# gate contact stacks
 GATE_PAD_MET1 = 260  # holds a via1 with 55 nm of met1 above and below
 GATE_PAD_MET2 = 300  # holds a via2 with 50 nm of met2 above and below
 GATE_STACK_OFFSET = 320  # from the diffusion edge to the centre line of a gate strap
@@ -142,7 +135,7 @@ def draw_gate_stack(layout, top, strap, cuts):
     y = strap.center().y
     left, right = strap.left + 200, strap.right - 200
     met1_reach = kit.VIA1_SIZE // 2 + kit.VIA1_END
-    met2_reach = VIA2_SIZE // 2 + kit.VIA1_END
+    met2_reach = kit.VIA2_SIZE // 2 + kit.VIA1_END
     geometry.box(layout, top, kit.MET1, left - met1_reach, y - GATE_PAD_MET1 // 2, right + met1_reach, y + GATE_PAD_MET1 // 2)
     geometry.box(layout, top, kit.MET2, left - met2_reach, y - GATE_PAD_MET2 // 2, right + met2_reach, y + GATE_PAD_MET2 // 2)
     for x in geometry.spread(left, right, STACK_PITCH):
@@ -156,7 +149,7 @@ def build(spec, layout=None):
     top = layout.create_cell(spec.name)
     cuts = {name: Cuts(layout, top, pair, size) for name, pair, size in (
         ("licon", kit.LICON, kit.LICON_SIZE), ("mcon", kit.MCON, kit.MCON_SIZE), ("via1", kit.VIA1, kit.VIA1_SIZE),
-        ("via2", kit.VIA2, VIA2_SIZE), ("via3", kit.VIA3, VIA3_SIZE))}
+        ("via2", kit.VIA2, kit.VIA2_SIZE), ("via3", kit.VIA3, kit.VIA3_SIZE))}
 
     # MiM unit and its met3 and met4 extents
     mim = geometry.read_cell(layout, magic.generate("cap_mim_m3_1", w=spec.unit, l=spec.unit))
@@ -197,11 +190,11 @@ def build(spec, layout=None):
     # outline of the units
     first, last = units[0].capm, units[-1].capm
     array = db.Box(first.left, first.bottom, last.right, last.top)
-    inner = db.Box(array.left - DEVICE_OFFSET - DIFF_TAP_SPACE, array.bottom - RING_GAP_Y,
-                   array.right + DEVICE_OFFSET + DIFF_TAP_SPACE, array.top + RING_GAP_Y)
+    inner = db.Box(array.left - DEVICE_OFFSET - kit.DIFF_TAP_SPACE, array.bottom - RING_GAP_Y,
+                   array.right + DEVICE_OFFSET + kit.DIFF_TAP_SPACE, array.top + RING_GAP_Y)
 
     # n+ taps between the devices and between the units, with their BOT bands
-    tap_bottom, tap_top = inner.bottom + DIFF_TAP_SPACE, inner.top - DIFF_TAP_SPACE
+    tap_bottom, tap_top = inner.bottom + kit.DIFF_TAP_SPACE, inner.top - kit.DIFF_TAP_SPACE
     via_bottom, via_top = inner.bottom + ring.WIDTH, inner.top - ring.WIDTH
     columns = []
     for index, left in enumerate(lefts):
@@ -212,15 +205,15 @@ def build(spec, layout=None):
     for left_diff, right_diff, wanted in columns:
         if not wanted:
             continue
-        draw_taps(layout, top, (left_diff + right_diff) // 2, tap_bottom, tap_top, DIFF_TAP_SPACE, cuts)
+        draw_taps(layout, top, (left_diff + right_diff) // 2, tap_bottom, tap_top, kit.DIFF_TAP_SPACE, cuts)
         draw_band(layout, top, db.Box(left_diff - BAND_OVERLAP, inner.bottom - ring.WIDTH, right_diff + BAND_OVERLAP, inner.top + ring.WIDTH),
                   via_bottom, via_top, cuts)
 
     # n ring on BOT, with met2 over it and bands out to the outer devices
     n_ring = ring.draw(layout, top, inner, "n", "BOT")
     outer = n_ring.outer
-    for band in (db.Box(outer.left, outer.bottom, inner.left + DIFF_TAP_SPACE + BAND_OVERLAP, outer.top),
-                 db.Box(inner.right - DIFF_TAP_SPACE - BAND_OVERLAP, outer.bottom, outer.right, outer.top)):
+    for band in (db.Box(outer.left, outer.bottom, inner.left + kit.DIFF_TAP_SPACE + BAND_OVERLAP, outer.top),
+                 db.Box(inner.right - kit.DIFF_TAP_SPACE - BAND_OVERLAP, outer.bottom, outer.right, outer.top)):
         draw_band(layout, top, band, via_bottom, via_top, cuts)
     for bar in ring.sides(inner, ring.WIDTH)[:2]:
         geometry.box(layout, top, kit.MET2, bar.left, bar.bottom, bar.right, bar.top)
@@ -234,8 +227,8 @@ def build(spec, layout=None):
     geometry.box(layout, top, kit.MET3, sheet.left, sheet.bottom, sheet.right, sheet.top)
     if spec.dummies:
         whole = db.Box(array.left - left_margin, array.bottom - SHEET_MARGIN_Y, array.right + right_margin, array.top + SHEET_MARGIN_Y)
-        hole = db.Box(span.left - MIM_UNRELATED_METAL3, span.bottom - MIM_UNRELATED_METAL3,
-                      sheet.right + WIDE_METAL3_SPACE, span.top + MIM_UNRELATED_METAL3)
+        hole = db.Box(span.left - kit.MIM_UNRELATED_METAL3, span.bottom - kit.MIM_UNRELATED_METAL3,
+                      sheet.right + kit.WIDE_METAL3_SPACE, span.top + kit.MIM_UNRELATED_METAL3)
         top.shapes(geometry.layer(layout, kit.MET3)).insert(db.Region(whole) - db.Region(hole))
 
     # met4: bridges down each column, and the dummies' strips tied to their plates
@@ -266,18 +259,18 @@ def build(spec, layout=None):
             low, high = sorted((edge + side * (GATE_STACK_OFFSET - GATE_PAD_MET2 // 2), bar.center().y))
             geometry.box(layout, top, kit.MET2, array.left, low, array.right, high)
             if not spec.mos:
-                cuts["via2"].row(y, array.left + VIA2_SIZE, array.right - VIA2_SIZE, STACK_PITCH)
+                cuts["via2"].row(y, array.left + kit.VIA2_SIZE, array.right - kit.VIA2_SIZE, STACK_PITCH)
             continue
         # a met3 island below the sheet carries BOT from the met4 bus to met2
-        near = edge + side * MIM_UNRELATED_METAL3
+        near = edge + side * kit.MIM_UNRELATED_METAL3
         far = near + side * ISLAND_HEIGHT
         low, high = sorted((near, far))
         geometry.box(layout, top, kit.MET3, sheet.left, low, sheet.right, high)
-        bus_low, bus_high = sorted((far, edge + side * (SHEET_MARGIN_Y + WIDE_METAL3_SPACE)))
+        bus_low, bus_high = sorted((far, edge + side * (SHEET_MARGIN_Y + kit.WIDE_METAL3_SPACE)))
         geometry.box(layout, top, kit.MET4, sheet.left, bus_low, sheet.right, bus_high)
         middle = (low + high) // 2
-        cuts["via3"].row(middle, sheet.left + VIA3_SIZE, sheet.right - VIA3_SIZE, STACK_PITCH)
-        cuts["via2"].row(middle, sheet.left + VIA2_SIZE, sheet.right - VIA2_SIZE, STACK_PITCH)
+        cuts["via3"].row(middle, sheet.left + kit.VIA3_SIZE, sheet.right - kit.VIA3_SIZE, STACK_PITCH)
+        cuts["via2"].row(middle, sheet.left + kit.VIA2_SIZE, sheet.right - kit.VIA2_SIZE, STACK_PITCH)
         met2_low, met2_high = sorted((far, bar.top if side < 0 else bar.bottom))
         geometry.box(layout, top, kit.MET2, sheet.left, met2_low, sheet.right, met2_high)
         row_units = [unit for unit in units if unit.row == (0 if side < 0 else len(bottoms) - 1)]
@@ -289,8 +282,8 @@ def build(spec, layout=None):
             geometry.box(layout, top, kit.MET4, capm.left + BRIDGE_INSET, bridge_low, capm.right - BRIDGE_INSET, bridge_high)
 
     # p ring on SUB outside the n-well that the n ring carries
-    well = outer.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE)
-    p_ring = ring.draw(layout, top, well.enlarged(NWELL_PTAP_SPACE, NWELL_PTAP_SPACE), "p", "SUB")
+    well = outer.enlarged(kit.NWELL_TAP_ENCLOSURE, kit.NWELL_TAP_ENCLOSURE)
+    p_ring = ring.draw(layout, top, well.enlarged(kit.NWELL_PTAP_SPACE, kit.NWELL_PTAP_SPACE), "p", "SUB")
 
     geometry.label(layout, top, kit.MET3, "TOP", sheet.left + 500, sheet.center().y)
     return layout, top, [n_ring, p_ring]

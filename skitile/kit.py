@@ -24,17 +24,24 @@ PSDM = (94, 20)
 NPC = (95, 20)
 
 # text layers that name a net on each conductor
-LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
 # least sizes and spacings in nm
 LICON_SIZE, LICON_SPACE = 170, 170
 MCON_SIZE, MCON_SPACE = 170, 190
 VIA1_SIZE, VIA1_SPACE = 150, 170
 VIA1_ENCLOSURE, VIA1_END = 55, 85
+VIA2_SIZE = VIA3_SIZE = 200
 MET1_SPACE = 140
 TAP_LICON_ENCLOSURE = 120
 IMPLANT_ENCLOSURE = 125
 NWELL_TAP_ENCLOSURE = 180
+NWELL_PTAP_SPACE = 340
+DIFF_TAP_SPACE = 270
+
+# metal3 beside a MiM: unrelated metal3 keeps clear of capm, and wide metal3 keeps its own spacing
+MIM_UNRELATED_METAL3 = 1340
+WIDE_METAL3_SPACE = 400
 GRID = 5
 
 # devices that Magic draws, with the least sizes of its generators in um
