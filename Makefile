@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all build test pytest signoff check-rings timing-capstack clean
+.PHONY: all build test pytest signoff check-rings timing-capstack survey-matched clean
 
 all: build
 
@@ -50,6 +50,21 @@ timing-capstack: build
 	  echo "$$solver: $$(grep -E '^top_(high|low)|Transient timepoints|Total analysis time' $(TIMING)/$$solver.log | tr -s ' ' | paste -sd ';')"; \
 	done
 	@echo "capstack_power: $$(grep -c '^X' $(TIMING)/capstack_power.spice) devices, $$(grep -c '^R' $(TIMING)/capstack_power.spice) resistors, $$(grep -c '^C' $(TIMING)/capstack_power.spice) capacitors"
+
+# the kit's devices alone: gate voltage at 100 nA and a 1:4 mirror's error against L, at nine corners
+SURVEY := build/survey
+SURVEY_CORNERS := tt:27 tt:-40 tt:125 ss:-40 ss:125 ff:-40 ff:125 sf:-40 fs:-40
+survey-matched:
+	rm -rf $(SURVEY) && mkdir -p $(SURVEY)
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $(SURVEY)/.spiceinit
+	@for corner in $(SURVEY_CORNERS); do \
+	  process=$${corner%%:*}; temp=$${corner##*:}; \
+	  { sed -n 1p benches/studies/matched_survey.sp; \
+	    echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$process"; echo ".temp $$temp"; \
+	    sed 1d benches/studies/matched_survey.sp; } > $(SURVEY)/$$process$$temp.sp; \
+	  (cd $(SURVEY) && ngspice -b $$process$$temp.sp > $$process$$temp.log 2>&1) || exit 1; \
+	  grep '^L=' $(SURVEY)/$$process$$temp.log | sed "s/^/$$process $$temp C: /"; \
+	done
 
 clean:
 	rm -rf build

@@ -58,3 +58,23 @@ Capacitor stack
      - ``make timing-capstack``, ngspice's analysis time; ``doc/capstack.rst`` gives the counts and the first layout's 42.5 s
 
 One flying capacitor costs 13 % of the steady run's 0.75 CPU minutes over a 0.6 us window with ngspice's default solver, and 4.5 % with KLU. The converter's eight flying capacitors and C_L would take most of that budget, so the converter's benches should run with KLU and C_L should be split into arrays of about 140 pF.
+
+Pair and mirror
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - What
+     - Time
+     - Run
+   * - whole ``signoff run signoff/skitile.toml``
+     - 36.4 s wall (94.5 s user)
+     - with both pairs and both mirrors; pex 26 s, spec 32 s, drc 15 s, lvs 7 s
+   * - one mismatch sample of bench pair, as signoff runs it
+     - 0.75 s wall, of which the DC sweep is 0.40 s
+     - ``run.log`` of ``tt_27_sample_1``; the rows take 40 such runs
+   * - one corner of bench mirror, as signoff runs it
+     - 0.33 s wall
+     - ``run.log`` of tt_27; the rows take 15 such runs

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import BUILD, capstack, cells, schematic, switch
+from . import BUILD, capstack, cells, matched, schematic, switch
 from .kit import KitError
 from .magic import GenerationError
 
@@ -24,7 +24,8 @@ def ring_statement(cell, gds, rings):
 
 
 def build_cell(cell, folder):
-    layout, top, rings = (capstack if isinstance(cell, cells.CapStack) else switch).build(cell)
+    builder = {cells.Switch: switch, cells.CapStack: capstack, cells.Pair: matched, cells.Mirror: matched}[type(cell)]
+    layout, top, rings = builder.build(cell)
     gds = folder / "gds" / f"{cell.name}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds))

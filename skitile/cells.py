@@ -7,6 +7,9 @@ import math
 STACK_ROWS = 4
 ROW_GAP = 1.0
 
+# Below this length Magic's generator contacts neighbouring gates on alternate sides, which the matched rows cannot use.
+ALL_CONTACT_LENGTH = 0.26
+
 
 @dataclasses.dataclass(frozen=True)
 class Switch:
@@ -85,8 +88,96 @@ class CapStack:
         return self.dummies and (row in (0, self.grid_rows - 1) or column in (0, self.grid_columns - 1))
 
 
+def check_row(name, kind, width, length):
+    if kind not in ("nfet_01v8", "pfet_01v8"):
+        raise ValueError(f"{name}: a matched row is of nfet_01v8 or pfet_01v8, not {kind}")
+    if length < ALL_CONTACT_LENGTH - 1e-9:
+        raise ValueError(f"{name}: L = {length:g} um is below {ALL_CONTACT_LENGTH:g} um, where every gate has its own contact")
+
+
+def palindrome(first, second, counts):
+    """A row of two unit kinds that reads the same both ways, so both have their centroid in its middle."""
+    if counts[0] % 2 and counts[1] % 2:
+        raise ValueError(f"{counts[0]} and {counts[1]} units are both odd, so no row of them is symmetric")
+    halves = (counts[0] // 2, counts[1] // 2)
+    total = sum(halves)
+    places = {round((index + 0.5) * total / halves[0] - 0.5) for index in range(halves[0])} if halves[0] else set()
+    half = "".join(first if index in places else second for index in range(total))
+    middle = first * (counts[0] % 2) + second * (counts[1] % 2)
+    return half + middle + half[::-1]
+
+
+@dataclasses.dataclass(frozen=True)
+class Pair:
+    """Two matched devices in one row of two-finger units (ABBA repeated), with a dummy finger at each end.
+
+    A's gates are contacted at the top and its drains joined on the top third of the row, B's at the bottom, so B's
+    wiring is A's mirrored. The dummies' gates and both stripes are on S.
+    """
+
+    name: str
+    kind: str
+    width: float
+    length: float
+    units: int
+
+    ports = ("D1", "D2", "G1", "G2", "S", "B")
+    template = "pair.spice.j2"
+
+    def __post_init__(self):
+        check_row(self.name, self.kind, self.width, self.length)
+        if self.units < 2 or self.units % 2:
+            raise ValueError(f"{self.name}: ABBA takes an even count of units for each device, not {self.units}")
+
+    @property
+    def pattern(self):
+        return "ABBA" * (self.units // 2)
+
+    @property
+    def fingers(self):
+        return 2 * self.units
+
+    @property
+    def ring(self):
+        return "n" if self.kind.startswith("pfet") else "p"
+
+
+@dataclasses.dataclass(frozen=True)
+class Mirror:
+    """A 1:ratio mirror in one row of two-finger units, the reference (R) among the output (O), with end dummies.
+
+    Every gate is contacted at the top and tied to IN. The reference drains are joined on the top third of the row
+    and the output drains on the bottom third.
+    """
+
+    name: str
+    kind: str
+    width: float
+    length: float
+    ratio: int
+    units: int = 1
+
+    ports = ("IN", "OUT", "S", "B")
+    template = "mirror.spice.j2"
+
+    def __post_init__(self):
+        check_row(self.name, self.kind, self.width, self.length)
+        if self.ratio < 1 or self.units < 1:
+            raise ValueError(f"{self.name}: a mirror takes a ratio and a unit count of 1 or more")
+        palindrome("R", "O", (self.units, self.ratio * self.units))
+
+    @property
+    def pattern(self):
+        return palindrome("R", "O", (self.units, self.ratio * self.units))
+
+    @property
+    def ring(self):
+        return "n" if self.kind.startswith("pfet") else "p"
+
+
 # S3, S6 and S8 take 16 um of nfet, and S2 34 um of pfet
 # capstack_power is one flying capacitor of one converter cell; capstack_matched is the front end's MiM array
+# the pairs suit an amplifier on the 0.47 V to 0.66 V rail, and the mirrors the clock bias at 1 uA
 CELLS = {
     cell.name: cell
     for cell in (
@@ -94,5 +185,9 @@ CELLS = {
         Switch("switch_p34", "pfet_01v8", 8.5, 0.15, 4),
         CapStack("capstack_power", 4, 4, unit=30.0),
         CapStack("capstack_matched", 4, 4, unit=10.0, dummies=True, mos=False),
+        Pair("pair_n32", "nfet_01v8", 4.0, 1.0, 4),
+        Pair("pair_p192", "pfet_01v8", 8.0, 0.3, 12),
+        Mirror("mirror_n4", "nfet_01v8", 2.0, 4.0, 4),
+        Mirror("mirror_p4", "pfet_01v8", 2.0, 2.0, 4),
     )
 }

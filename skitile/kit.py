@@ -38,6 +38,7 @@ IMPLANT_ENCLOSURE = 125
 NWELL_TAP_ENCLOSURE = 180
 NWELL_PTAP_SPACE = 340
 DIFF_TAP_SPACE = 270
+NPC_SPACE = 270
 
 # metal3 beside a MiM: unrelated metal3 keeps clear of capm, and wide metal3 keeps its own spacing
 MIM_UNRELATED_METAL3 = 1340

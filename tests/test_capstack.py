@@ -2,10 +2,10 @@
 
 import re
 
-import klayout.db as db
 import pytest
 
 from skitile import ROOT, capstack, cells, kit, schematic
+from tests.support import flat, labels_of, read_top
 
 STACKS = [cell for cell in cells.CELLS.values() if isinstance(cell, cells.CapStack)]
 
@@ -20,25 +20,6 @@ PFET_LINE = re.compile(r"(?m)^XM\d+_\d+_[01] BOT (\w+) BOT BOT sky130_fd_pr__pfe
 # match each area parameter of the deck to its array
 DECK_AREAS = {"area_power": "capstack_power", "area_matched": "capstack_matched"}
 AREA_TOLERANCE_UM2 = 0.01
-
-
-def labels_of(layout, top):
-    found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in top.shapes(index).each(db.Shapes.STexts):
-            found.setdefault(shape.text.string, set()).add((info.layer, info.datatype))
-    return found
-
-
-def read_top(path, name):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.cell(name)
-
-
-def flat(layout, top, pair):
-    return db.Region(top.begin_shapes_rec(layout.layer(*pair)))
 
 
 def is_dummy(spec, row, column):

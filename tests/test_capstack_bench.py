@@ -1,17 +1,8 @@
 """Capacitor stack bench against hand values"""
 
-import re
-import shutil
-import subprocess
-import time
-
 import pytest
 
-from skitile import ROOT
-
-COMMAND = ["signoff", "sim", "signoff/skitile.toml", "capstack", "--corner", "tt_27"]
-HEADER = "capstack tt_27:"
-MINUTES = 15
+from tests.support import result_figures, signoff_sim
 
 # A factor of 2 either way lies outside 25 %.
 TOLERANCE = 0.25
@@ -94,36 +85,7 @@ MATCHED_TOP_MAX_PCT = 0.5
 
 @pytest.fixture(scope="module")
 def typical():
-    if shutil.which(COMMAND[0]) is None:
-        pytest.fail(f"{COMMAND[0]} is not on PATH, so the capstack bench cannot run")
-
-    # run the bench on the extracted arrays
-    print(f"running {' '.join(COMMAND)} in {ROOT}")
-    start = time.monotonic()
-    try:
-        done = subprocess.run(COMMAND, cwd=ROOT, capture_output=True, text=True, timeout=MINUTES * 60,
-                              stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"{' '.join(COMMAND)} took over {MINUTES} minutes")
-    print(f"bench done in {time.monotonic() - start:.0f} s")
-    if done.returncode:
-        tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-12:])
-        pytest.fail(f"{' '.join(COMMAND)} exited {done.returncode}:\n{tail}")
-
-    # read every figure from the result line
-    lines = [line for line in done.stdout.splitlines() if line.startswith(HEADER)]
-    if not lines:
-        pytest.fail(f"{' '.join(COMMAND)} printed no '{HEADER}' line:\n{done.stdout}{done.stderr}")
-    pairs = re.findall(r"(\w+)=([^,\s]+)", lines[0][len(HEADER):])
-    if not pairs:
-        pytest.fail(f"no name=value pairs in: {lines[0]}")
-    figures = {}
-    for name, value in pairs:
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            pytest.fail(f"{name}={value} is not a number in: {lines[0]}")
-    return figures
+    return result_figures(signoff_sim("capstack"), "capstack tt_27:")
 
 
 @pytest.mark.parametrize("figure", list(HAND))

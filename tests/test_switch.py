@@ -6,20 +6,14 @@ import klayout.db as db
 import pytest
 
 from skitile import build, cells, kit, schematic
+from tests.support import check_ring_kind, labels_of, read_top
 
 SWITCHES = [cell for cell in cells.CELLS.values() if isinstance(cell, cells.Switch)]
 
 
 def top_labels(path, name):
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.cell(name)
-    found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in top.shapes(index).each(db.Shapes.STexts):
-            found.setdefault(shape.text.string, set()).add((info.layer, info.datatype))
-    return layout, top, found
+    layout, top = read_top(path, name)
+    return layout, top, labels_of(layout, top)
 
 
 @pytest.mark.parametrize("cell", SWITCHES, ids=lambda cell: cell.name)
@@ -47,12 +41,7 @@ def test_one_device_with_every_finger(built, cell):
 @pytest.mark.parametrize("cell", SWITCHES, ids=lambda cell: cell.name)
 def test_ring_kind_follows_the_device(built, cell):
     layout, top, _ = top_labels(built / "gds" / f"{cell.name}.gds", cell.name)
-    well = db.Region(top.begin_shapes_rec(layout.layer(*kit.NWELL)))
-    diffusion = db.Region(top.begin_shapes_rec(layout.layer(*kit.DIFF)))
-    if cell.kind.startswith("pfet"):
-        assert (diffusion - well).is_empty()
-    else:
-        assert well.is_empty()
+    check_ring_kind(cell.kind, layout, top)
 
 
 @pytest.mark.parametrize("cell", SWITCHES, ids=lambda cell: cell.name)

@@ -12,12 +12,18 @@ Every device is drawn by the kit's own Magic generators from a Tcl script that s
 | switch_p34 | pfet_01v8, 4 fingers of 8.5 um, L = 0.15 um | 34 um | D G S B | n+ tap ring in the n-well, on B |
 | capstack_power | 4 x 4 cap_mim_m3_1 of 30 um over 8 pfet_01v8 MOS capacitors (W = 123 um, L = 14.42 um) | 138 pF at 0.6 V | TOP BOT SUB | n+ ring of the n-well on BOT, p+ ring on SUB |
 | capstack_matched | 4 x 4 cap_mim_m3_1 of 10 um in a ring of 20 dummies on BOT, over the n-well | 3.56 pF | TOP BOT SUB | n+ ring of the n-well on BOT, p+ ring on SUB |
+| pair_n32 | two nfet_01v8 of 8 fingers of 4 um, L = 1 um, in ABBAABBA with end dummies | 32 um each | D1 D2 G1 G2 S B | p+ tap ring in the substrate, on B |
+| pair_p192 | two pfet_01v8 of 24 fingers of 8 um, L = 0.3 um, in ABBA six times with end dummies | 192 um each | D1 D2 G1 G2 S B | n+ tap ring in the n-well, on B |
+| mirror_n4 | nfet_01v8 1:4 mirror, 2 and 8 fingers of 2 um, L = 4 um, in OOROO with end dummies | 4 uA from 1 uA | IN OUT S B | p+ tap ring in the substrate, on B |
+| mirror_p4 | pfet_01v8 1:4 mirror, 2 and 8 fingers of 2 um, L = 2 um, in OOROO with end dummies | 4 uA from 1 uA | IN OUT S B | n+ tap ring in the n-well, on B |
 
 A switch has shared source and drain diffusions. Source and drain each leave on a met2 plate (S over the lower half of the fingers, D over the upper half), and the gate contacts at both ends of the fingers are joined by a met1 strap. Ports are labelled on metal in the top cell. The characterisation is in [doc/switch.rst](doc/switch.rst).
 
 A capacitor stack puts MiM units over pfet MOS capacitors in accumulation, with the gates on TOP and the n-well on BOT, so TOP must stay above BOT. Its structure, options and figures are in [doc/capstack.rst](doc/capstack.rst).
 
-The common-centroid pair, the mirror and the converter are not built yet; `signoff/pending` lists them.
+The common-centroid pair and the mirror are one row of two-finger units with a dummy finger at each end. Three met2 plates run along the row, one for each drain net and one for S, and the gate contacts of each device are joined by a met1 rail. The pair's second device is the first one mirrored about the row, so both have wiring of the same length on the same layers. Their offset and ratio figures are in [doc/matched.rst](doc/matched.rst).
+
+The converter is not built yet; `signoff/pending` lists its parts.
 
 ## Building and testing
 
@@ -28,7 +34,7 @@ You need the machine's EDA tools on PATH (Magic, Netgen, KLayout, ngspice), `PDK
 | `make` | creates the Python environment in .venv, draws every device with Magic, assembles every cell with klayout.db and renders every netlist into build/ |
 | `make test` | runs pytest and then `signoff run signoff/skitile.toml`, and fails when either fails |
 
-The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `make check-rings` runs the guard-ring check on every built cell that declares a ring, and `make timing-capstack` times the extraction and a 1 us transient of `capstack_power`.
+The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `make check-rings` runs the guard-ring check on every built cell that declares a ring, `make timing-capstack` times the extraction and a 1 us transient of `capstack_power`, and `make survey-matched` runs the survey of single devices behind the pair and mirror sizes.
 
 The Python packages (numpy, scipy, spicelib, jinja2, pytest and klayout) come from PyPI, pinned in requirements.txt. `.ci/run` installs the Debian packages that the build uses and then calls `make test`.
 
