@@ -46,7 +46,7 @@ The plan of the converter and the front end was reviewed before any design work,
      - At VIN = 1.62 V S2's weak drive pulls VOUT down to about 0.47 V at cold corners, below the front end's planned rail.
      - medium
      - Design the front end for 0.47 V to 0.66 V, and give the average model R_out over corner and VIN.
-     - S2's own figure is characterised by bench switch at 15 corners (``doc/switch.rst``), at VIN = 1.8 V only. The matched pairs are sized for the 0.47 V to 0.66 V rail (``doc/matched.rst``). Bench pair runs ``pair_n32`` with its gates at 0.47 V and ``pair_p192`` from 0.66 V at tt, 27 C, and the survey there shows that no pfet_01v8 reaches 100 nA from 0.66 V at ss, -40 C. The front end and the model are not built yet.
+     - S2's own figure is characterised by bench switch at 15 corners (``doc/switch.rst``), at VIN = 1.8 V only. The matched pairs are sized for the 0.47 V to 0.66 V rail (``doc/matched.rst``). Bench pair runs ``pair_n32`` with its gates at 0.47 V and ``pair_p192`` from 0.66 V at tt, 27 C, and the survey there shows that a pfet_01v8 finger of 4 um needs 0.75 V for 100 nA at ss, -40 C, even at L = 0.15 um. The front end and the model are not built yet.
    * - 8
      - Leakage at 125 C (160 nA/um of pfet) was missing from the efficiency budget.
      - medium

@@ -158,7 +158,11 @@ both add at the amplifier's input as they do in weak inversion.
 
 ``tests/test_matched_bench.py`` runs the bench at tt, 27 C and compares each
 sigma with the table within 20 %. That tolerance catches a factor of 2 either
-way and a missing square root of 2.
+way and a missing square root of 2. The same file also fixes the offset's
+sense and unit. It lowers A's gate by 2 mV (and by -2 mV) in a copy of the deck
+and runs it on the schematics without mismatch, and both pairs must then read
++2 mV (and -2 mV) within 20 uV. A positive offset therefore means that G1 must
+sit above G2.
 
 Mirror ratio against a second simulation
 ----------------------------------------

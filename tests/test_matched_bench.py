@@ -116,3 +116,22 @@ def test_output_below_its_input_reads_low(ratios, kind):
     # OUT has 0.3 V across it and IN a whole gate voltage, so channel-length modulation leaves OUT short
     print(f"{kind} mirror: {ratios[f'ratio_error_{kind}_pct']:.4g} %")
     assert ratios[f"ratio_error_{kind}_pct"] < 0
+
+
+@pytest.mark.parametrize("shift_mv", [2.0, -2.0])
+def test_planted_gate_shift_reads_back(tmp_path, shift_mv):
+    # Lowering A's gate by a known voltage acts as a higher threshold, which the bench must read as that offset.
+    deck = (ROOT / "benches" / "pair.sp").read_text()
+    planted = deck
+    for kind in ("n", "p"):
+        line = f"ediff_{kind} g{kind}1 g{kind}2 sweep 0 1\n"
+        assert line in deck, f"benches/pair.sp has no line '{line.strip()}'"
+        planted = planted.replace(line, f"ediff_{kind} outer_{kind}1 g{kind}2 sweep 0 1\nvplant_{kind} outer_{kind}1 g{kind}1 {shift_mv}m\n")
+    copy = tmp_path / "pair_planted.sp"
+    copy.write_text(planted)
+    print(f"running {copy.name} on the schematics at tt, 27 C without mismatch, A's gate {shift_mv:+g} mV below G1")
+    netlists = spice.schematics(tmp_path / "cells")
+    found = spice.run(copy, netlists, "tt", 27, 1.8, ["offset_n_mv", "offset_p_mv"], tmp_path / "run")
+    for figure in ("offset_n_mv", "offset_p_mv"):
+        print(f"{figure} = {found[figure]:.4g} mV")
+        assert found[figure] == pytest.approx(shift_mv, abs=0.02)
