@@ -60,7 +60,7 @@ Mirror
 
 The mirror's reference units (R) stand in the middle of its output units (O).
 Every gate is contacted at the top and joined by one rail. The reference drains
-are on the top plate, which reaches up over the rail at the middle unit to make
+are on the top plate, which reaches up over the rail in the middle of the row to make
 the diode, and the output drains are on the bottom plate.
 
 =========  =========  =====  ==========================  ========  =======  ============
