@@ -11,8 +11,16 @@ ROW_GAP = 1.0
 ALL_CONTACT_LENGTH = 0.26
 
 
+class OneKind:
+    """A cell of one device kind, whose guard ring is an n ring in the well for a pfet and a p ring otherwise."""
+
+    @property
+    def ring(self):
+        return "n" if self.kind.startswith("pfet") else "p"
+
+
 @dataclasses.dataclass(frozen=True)
-class Switch:
+class Switch(OneKind):
     """One multi-finger MOS device with shared source and drain, in its own guard ring."""
 
     name: str
@@ -27,10 +35,6 @@ class Switch:
     @property
     def total_width(self):
         return self.width * self.fingers
-
-    @property
-    def ring(self):
-        return "n" if self.kind.startswith("pfet") else "p"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -108,7 +112,7 @@ def palindrome(first, second, counts):
 
 
 @dataclasses.dataclass(frozen=True)
-class Pair:
+class Pair(OneKind):
     """Two matched devices in one row of two-finger units (ABBA repeated), with a dummy finger at each end.
 
     A's gates are contacted at the top and its drains joined on the top third of the row, B's at the bottom, so B's
@@ -137,13 +141,9 @@ class Pair:
     def fingers(self):
         return 2 * self.units
 
-    @property
-    def ring(self):
-        return "n" if self.kind.startswith("pfet") else "p"
-
 
 @dataclasses.dataclass(frozen=True)
-class Mirror:
+class Mirror(OneKind):
     """A 1:ratio mirror in one row of two-finger units, the reference (R) among the output (O), with end dummies.
 
     Every gate is contacted at the top and tied to IN. The reference drains are joined on the top third of the row
@@ -169,10 +169,6 @@ class Mirror:
     @property
     def pattern(self):
         return palindrome("R", "O", (self.units, self.ratio * self.units))
-
-    @property
-    def ring(self):
-        return "n" if self.kind.startswith("pfet") else "p"
 
 
 # S3, S6 and S8 take 16 um of nfet, and S2 34 um of pfet

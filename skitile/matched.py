@@ -111,7 +111,8 @@ def build(spec, layout=None):
     stripes.append((last + pitch, "S", "middle"))
     ends = (-pitch - reach, last + pitch + reach)
     dummy_pads = [place(top, dummy, x, False) for x in ends]
-    stripes += [(ends[0] - reach, "S", "middle"), (ends[1] + reach, "S", "middle")]
+    outer = (ends[0] - reach, ends[1] + reach)
+    stripes += [(x, "S", "middle") for x in outer]
     close_npc(layout, top)
 
     # vias from each stripe to its plate
@@ -141,7 +142,7 @@ def build(spec, layout=None):
         rails[side] = geometry.box(layout, top, kit.MET1, rail_left, bottom, rail_right, upper)
 
     # dummy gates onto their outer stripes, which are on S
-    for x, found in zip((ends[0] - reach, ends[1] + reach), dummy_pads):
+    for x, found in zip(outer, dummy_pads):
         for pad in found:
             inner = pad.right if x < pad.left else pad.left
             geometry.box(layout, top, kit.MET1, min(x - half, inner), pad.bottom, max(x + half, inner), pad.top)
@@ -159,10 +160,7 @@ def build(spec, layout=None):
         geometry.square(layout, top, kit.VIA1, middle, via_y, kit.VIA1_SIZE)
 
     # guard ring tied to B
-    drawn = db.Box()
-    for pair in (kit.DIFF, kit.POLY, kit.LI, kit.MET1, kit.MET2, kit.NSDM, kit.PSDM, kit.NPC):
-        drawn += geometry.region(layout, top, pair).bbox()
-    guard = ring.draw(layout, top, drawn.enlarged(CLEARANCE, CLEARANCE), spec.ring, "B")
+    guard = ring.around(layout, top, CLEARANCE, spec.ring, "B")
 
     # ports
     nets = {"middle": "S"} | {one.drain_side: one.drain for one in role.values()}

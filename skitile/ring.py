@@ -60,3 +60,11 @@ def draw(layout, cell, inner, kind, port, width=WIDTH):
         cell.shapes(geometry.layer(layout, kit.NWELL)).insert(outer.enlarged(kit.NWELL_TAP_ENCLOSURE, kit.NWELL_TAP_ENCLOSURE))
     geometry.label(layout, cell, kit.MET1, port, (outer.left + inner.left) / 2, (outer.bottom + outer.top) / 2)
     return Ring(kind, inner, outer, port)
+
+
+def around(layout, cell, clearance, kind, port):
+    """Draw a ring whose tap keeps clearance from everything that the cell has drawn on the device layers."""
+    drawn = db.Box()
+    for pair in (kit.DIFF, kit.POLY, kit.LI, kit.MET1, kit.MET2, kit.NSDM, kit.PSDM, kit.NPC):
+        drawn += geometry.region(layout, cell, pair).bbox()
+    return draw(layout, cell, drawn.enlarged(clearance, clearance), kind, port)

@@ -74,10 +74,7 @@ def build(cell_spec, layout=None):
     geometry.box(layout, top, kit.MET1, bar_left, min(one.bottom for one in straps), bar_right, max(one.top for one in straps))
 
     # guard ring tied to B
-    drawn = db.Box()
-    for pair in (kit.DIFF, kit.POLY, kit.LI, kit.MET1, kit.MET2, kit.NSDM, kit.PSDM, kit.NPC):
-        drawn += geometry.region(layout, top, pair).bbox()
-    guard = ring.draw(layout, top, drawn.enlarged(CLEARANCE, CLEARANCE), cell_spec.ring, "B")
+    guard = ring.around(layout, top, CLEARANCE, cell_spec.ring, "B")
 
     geometry.label(layout, top, kit.MET2, "D", drain.center().x, drain.center().y)
     geometry.label(layout, top, kit.MET2, "S", source.center().x, source.center().y)
