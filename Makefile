@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all build test pytest signoff check-rings timing-capstack survey-matched clean
+.PHONY: all build test pytest signoff check-rings timing-capstack survey-matched clock-ring-stopped clean
 
 all: build
 
@@ -64,6 +64,26 @@ survey-matched:
 	    sed 1d benches/studies/matched_survey.sp; } > $(SURVEY)/$$process$$temp.sp; \
 	  (cd $(SURVEY) && ngspice -b $$process$$temp.sp > $$process$$temp.log 2>&1) || exit 1; \
 	  grep '^L=' $(SURVEY)/$$process$$temp.log | sed "s/^/$$process $$temp C: /"; \
+	done
+
+# the clock ring from its four starts, with the planned pair and with the two stronger pairs, at tt, 27 C
+RING := build/studies/clock_ring_stopped
+RING_PAIRS := planned pair=12 small_pair=1
+clock-ring-stopped:
+	@test -f $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice || { echo "PDK_ROOT='$(PDK_ROOT)' holds no sky130A model library"; exit 1; }
+	rm -rf $(RING) && mkdir -p $(RING)
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $(RING)/.spiceinit
+	{ sed -n 1p benches/studies/clock_ring_stopped.sp; \
+	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+	  sed 1d benches/studies/clock_ring_stopped.sp; } > $(RING)/clock_ring_stopped.sp
+	@for pair in $(RING_PAIRS); do \
+	  for start in 0 1 2 3; do \
+	    run=$$pair.start$$start; \
+	    defines="-D start=$$start"; [ $$pair = planned ] || defines="$$defines -D $$pair"; \
+	    (cd $(RING) && ngspice -b $$defines clock_ring_stopped.sp > $$run.log 2>&1) || { echo "$$run: ngspice failed, see $(RING)/$$run.log"; exit 1; }; \
+	    grep -q '^edges = ' $(RING)/$$run.log || { echo "$$run: no edges in $(RING)/$$run.log"; exit 1; }; \
+	    echo "$$run: $$(grep -E '^(start|end)_(p1|n1) = |^(diff_max|diff_min|edges|freq_mhz) = |^Transient analysis time' $(RING)/$$run.log | tr -s ' ' | paste -sd ';')"; \
+	  done; \
 	done
 
 clean:

@@ -1,5 +1,7 @@
 * switch bench: on-resistance and gate charge of switch_n16 and switch_p34
 .param vdd=1.8
+
+* Each width is its cell's total width, which tests/test_switch_bench.py holds to skitile/cells.py.
 .param width_n=16 width_p=34 drop=0.05
 
 * hold the nfet on with its source at VOUT

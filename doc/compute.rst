@@ -25,14 +25,11 @@ First release (switches)
    * - one run of bench switch, as signoff runs it
      - 0.6 s CPU
      - ``ngspice -b run.sp`` on the deck that signoff wrote for tt_27, with its .spiceinit
-   * - one run of bench switch through ``skitile/spice.py``
-     - 11.2 s CPU, of which 0.13 s is the transient
-     - ``.venv/bin/python -m skitile.spice benches/switch.sp ...`` at tt, 27 C
    * - ``bash .ci/run`` on a fresh clone
      - 1 min 45 s wall
      - with an empty HOME and CI=true; pytest took 34 s of it
 
-Note that the model loading differs by a factor of about 18 between the two ways of running the same bench. signoff includes only the files of the corner's section of ``sky130.lib.spice``, while ``skitile/spice.py`` reads the whole library with ``.lib``. The plan's per-run budgets assume 7 s to 10 s of start-up with the kit's models, so a run that signoff makes has that much more room for its transient.
+Note that signoff includes only the files of the corner's section of ``sky130.lib.spice``. A deck that loads the kit with ``.lib`` takes several seconds longer to start, because ngspice then reads the files of every section. The plan's per-run budgets assume 7 s to 10 s of start-up with the kit's models, so a run that signoff makes has that much more room for its transient.
 
 Capacitor stack
 ---------------
@@ -78,3 +75,37 @@ Pair and mirror
    * - one corner of bench mirror, as signoff runs it
      - 0.33 s wall
      - ``run.log`` of tt_27; the rows take 15 such runs
+
+Repairs after the first review
+------------------------------
+
+Every bench run in the tests now goes through ``signoff sim``. ``skitile/spice.py`` runs only ``tests/cases/mirror_kit.sp``, a deck of the kit's devices alone, and includes the files of the corner's section in place of ``.lib``. The runs below were made on 2026-12-21, on two cores (``taskset -c 0,1``) where the row says so and on all eight otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - What
+     - Time
+     - Run
+   * - whole pytest, two cores
+     - 56.2 s wall (64.4 s user)
+     - ``taskset -c 0,1 .venv/bin/python -m pytest -q tests``; bench capstack took 26 s of it and the 40 samples of bench pair 15 s
+   * - whole pytest, with the redrawn switches and the ring check's new cases
+     - 47.9 s wall (72.2 s user)
+     - ``/usr/bin/time .venv/bin/python -m pytest -q tests`` after ``make build``: 281 passed and 1 listed miss; it includes two ``signoff extract`` runs of switch_n16 and switch_p34 (about 1 s)
+   * - whole ``signoff run signoff/skitile.toml``, with four switches
+     - 38.4 s wall (93.2 s user)
+     - ``signoff run signoff/skitile.toml -j 6``; pex 26 s, spec 33 s, drc 12 s, lvs 7 s, the fault deleted_ring_segment 4 s
+   * - the tests that ran benches through the first release's runner
+     - 5.0 s wall, against 20.4 s at commit 1460b27
+     - ``.venv/bin/python -m pytest -q tests/test_spice.py tests/test_switch_bench.py tests/test_matched_bench.py::test_planted_gate_shift_reads_back``, here and in ``git archive 1460b27``
+   * - one run of bench switch at tt_27 on the schematics
+     - 0.9 s wall; ngspice 0.31 s, of which the transient is 0.09 s
+     - ``signoff sim signoff/skitile.toml switch --corner tt_27 --schematic``, with switch_n16 of 4 fingers and switch_p34 of 8; ngspice's times are the total elapsed and analysis times in the ``run.log`` of tt_27
+   * - bench switch on the schematics at all 15 corners
+     - 3.1 s wall
+     - ``signoff sim signoff/skitile.toml switch --schematic -j 2``
+   * - ``tests/cases/mirror_kit.sp`` at tt, 27 C
+     - 0.20 s wall, against 3.8 s with ``.lib`` at commit 1460b27
+     - ``spice.run`` as ``tests/test_matched_bench.py`` calls it; both runs print the same two figures to 7 digits

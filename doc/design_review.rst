@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the converter and the front end was reviewed before any design work, and a second review of the plan followed. This table keeps each finding with the test or run that covers it in the project. Where that part is not built yet, the entry says so, and the part stands in ``signoff/pending``.
+The plan of the converter and the front end was reviewed before any design work, and a second review of the plan followed. The clock generator was then revised and had a review of its own. This table keeps each finding with the test or run that covers it in the project. Where that part is not built yet, the entry says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan of the converter and the front end was reviewed before any design work,
    * - 1
      - An unstarved cross-coupled pair in each ring stage out-drives the starved inverters, and the ring freezes at tt, 27 C.
      - high
-     - Starve the pair from the same bias at a fraction of the main current, and budget the slower ring.
+     - Starve the pair from the same bias at a fraction of the main current, and budget the slower ring. The revised phase source has no cross-coupled pair (case 11).
      - Not built yet. The clock generator's bench, which must show oscillation from the DC point at all 15 corners, is pending (``plan:bench:clock``).
    * - 2
      - Under the open-finger fault LVS fails, so inner nets lose their names, and a bench that probes them is void.
@@ -25,13 +25,13 @@ The plan of the converter and the front end was reviewed before any design work,
    * - 3
      - The ripple formula I/(4 f C_L) reads low. With 50 % duty the survey gives about twice as much ripple.
      - high
-     - Cells 90 degrees apart with phase 1 lasting 5/8 of the period, and C_L sized from 0.135 I/(f C_L) at the slowest clock.
+     - Cells 90 degrees apart with phase 1 lasting 0.6 of the period (5/8 in the first plan, see case 16), and C_L sized from 0.135 I/(f C_L) at the slowest clock.
      - Not built yet. Row c of bench steady and the sizing code's test are pending.
    * - 4
      - The compute budget of a whole sign-off run does not close.
      - high
      - Budgets per run, short windows from initial conditions, long MOS-capacitor devices and switches with few wide fingers.
-     - The switches use 2 and 4 fingers of 8 um and more (``skitile/cells.py``). The times of each release are in ``doc/compute.rst``. The capacitor stack's extraction and transient are timed by ``make timing-capstack`` (``doc/capstack.rst``, Simulation cost). One flying capacitor extracted with "rc" took 42.5 s of CPU for 1 us with one pair of pfets under every unit. The stack now runs one pair of long pfets under each column of up to four rows, and takes 9.8 s (3.4 s with KLU), which is still 13 % (4.5 %) of the steady budget for a 0.6 us window. The converter's timing is not built yet.
+     - The switches' fingers are as wide as the converter's peak current allows in their met2, at most 5.35 um (``doc/switch.rst``, Current density): switch_n16 has 4 fingers of 4 um and switch_p34 8 of 4.25 um, twice the first release's count, so the converter's extracted power switches will hold twice as many devices. Their timing in the steady run is not measured yet. The times of each release are in ``doc/compute.rst``. The capacitor stack's extraction and transient are timed by ``make timing-capstack`` (``doc/capstack.rst``, Simulation cost). One flying capacitor extracted with "rc" took 42.5 s of CPU for 1 us with one pair of pfets under every unit. The stack now runs one pair of long pfets under each column of up to four rows, and takes 9.8 s (3.4 s with KLU), which is still 13 % (4.5 %) of the steady budget for a 0.6 us window. The converter's timing is not built yet.
    * - 5
      - At VIN = 1.98 V the devices across VIN leave the models' 1.95 V range, and a fast line step can forward-bias S1's well.
      - high
@@ -76,10 +76,10 @@ Cases of the second review
      - Fix
      - Covered by
    * - 11
-     - The clock ring has a stopped state with p = n in every stage, which none of the planned benches starts from.
+     - The first plan's clock ring of four differential stages with one crossing latches with p = n in every stage (stages 1 and 3 high, 2 and 4 low). A schematic study at tt, 27 C held that state for 2 us, and the ring fell into it from its own DC point. With the starved pair at 1.2 times the main current, or with a small unstarved pair in stage 1, the state was gone but the ring froze with p and n apart.
      - high
-     - A schematic study at tt, 27 C held the stopped state, and the ring fell into it from its own DC point. A stronger starved pair and a small unstarved pair each removed the state but froze the ring with p and n apart. The revised plan (architecture, section 1.5) drops this ring for a 5-stage single-ended ring at 2f with a toggling flop and three followers, which have no stopped or illegal state.
-     - Not built yet. The clock bench must start from every forced state and from a VIN ramp at every corner (``plan:bench:clock``, ``plan:bench:clock_forced_starts``). Study of the dropped ring: ``doc/studies/clock_ring_stopped.rst``.
+     - The ring is replaced by a 5-stage single-ended ring at 2f with a toggling flop and three flops that follow it (the architecture, section 1.5). An odd ring has no stable DC state, and both states of the toggling flop lie on its one cycle.
+     - Not built yet. The phase source and its bench are pending (``plan:bench:clock``). The bench must also start from the ring forced all-high and alternating and from each of the 16 flop states, at every corner (``plan:bench:clock_forced_starts``). The dropped ring's study stays in the project as "Clock ring stopped state".
    * - 12
      - The planned Verilog-A model sets VOUT only and draws no current from VIN, so a user's rectifier looks unloaded, and a VOUT-only comparison passes it.
      - high
@@ -99,22 +99,22 @@ Cases of the review of the revised clock generator
      - Fix
      - Covered by
    * - 13
-     - A self-biased MOS-only reference stays at zero current while VIN ramps up, so the ring never starts.
+     - A self-biased MOS-only reference (a beta multiplier with a 0.42/20 um triode nfet as its resistor) drew 8.6 pA at 19 us, after VIN had ramped from 0 V to 1.8 V in 10 us at tt, 27 C. The ring got no current, and VOUT stayed near 0 V. The DC point finds the running state, so no forced start shows the case.
      - high
-     - A start-up circuit that draws nothing once the reference runs, and a clock bench that ramps VIN from 0 V with every bias node at 0 V.
-     - Not built yet (``plan:bench:clock``).
+     - The reference has a start-up circuit that leaves the zero-current state while VIN ramps up and draws no current once the reference runs. The clock bench adds a start from VIN ramped up from 0 V in 10 us with every bias node at 0 V, at every corner.
+     - Not built yet. The reference and its start-up circuit are part of the phase source (``plan:bench:clock``). The ramp case is pending with the bench's forced starts (``plan:bench:clock_forced_starts``).
    * - 14
-     - A ring at 4f with a mock stage took twice the steady budget at the step that 1 % frequency accuracy needs.
+     - A mock stage of 675 transistors and 200 MiM units, driven by the first revision's ring at 4f (40 MHz), took 54 s for 600 ns at the 200 ps step that 1 % frequency accuracy needs. Ideal phases took 24.6 s, and the steady budget is 45 s. A nonoverlap case took 58 s against its 15 s.
      - high
-     - The ring runs at 2f, and one extracted steady run with the phase source is timed before the benches are written in full.
-     - Not built yet. The capacitor stack's own cost is recorded in ``doc/capstack.rst``.
+     - The ring runs at 2f (20 MHz) and takes the 36 degree step from the tap two stages on, so its fastest node moves at half the rate. One extracted steady run with the phase source is timed before the benches are written in full. A budget that still fails is re-planned with its CI time shown, and no corner, sample, row or fault is dropped.
+     - Not built yet. The timed run needs the converter cell, the phase source and the bench steady (``plan:cell:converter_cell``, ``plan:bench:clock``, ``plan:bench:steady``), and its time will go into the compute budget page. Only the capacitor stack is timed so far (case 4).
    * - 15
-     - The first phase source drew 17 uW at tt, 27 C and 29.9 uW at ff, 125 C, which takes efficiency below its target at ff, 125 C.
+     - The first revision's phase source drew 17.0 uW at tt, 27 C and 29.9 uW at ff, 125 C (about 7 uW of it static), against a budget of 15 uW. The plan's loss figures then give 66.1 % efficiency at tt, 27 C and 57.4 % at ff, 125 C, below the 58 % design target.
      - medium
-     - Ring and flops at 2f, 12 uW at tt and 22 uW at ff, 125 C on the extracted layout, and the sizing code takes each corner's measured power.
-     - Not built yet (``plan:bench:clock``, ``plan:check:sizing``).
+     - Ring and flops run at 2f, within 12 uW at tt, 27 C and 22 uW at ff, 125 C, measured on the extracted layout. The sizing code takes each corner's measured clock power.
+     - Not built yet. The clock bench's power figure (``plan:bench:clock``) and the sizing code (``plan:check:sizing``) are pending, and row b at ff_125 waits for the bench steady (``skitile:spec:b_efficiency``).
    * - 16
-     - The sizing assumed 50 % duty, while the phases last 0.6 and 0.4 of the period.
+     - The sizing assumed 50 % duty. With phases of 5/8 and 3/8, R_FSL is 47.9 Ohm rather than 45.3 Ohm, and the best widths move (S2 to 38.6 um, S8 to 18.1 um).
      - low
-     - R_FSL uses each phase's duty, and each switch is sized by the square root of rho / D.
-     - Not built yet (``plan:check:sizing``).
+     - R_FSL takes the duty of the phase in which each switch conducts (0.6 and 0.4 with the revised phase source, less the dead times), and each width is sized by the square root of rho / D. A run with resistive switches and 450 pF of C_L gave 1.6 mV of ripple at 0.6 duty, 1.2 mV at 5/8 and 3.2 mV at 50 %, so 0.6 keeps most of the gain of 5/8.
+     - Not built yet. The sizing code's test at one design point (``plan:check:sizing``) and row c of bench steady (``skitile:spec:c_ripple``) are pending.

@@ -3,6 +3,8 @@
 import dataclasses
 import math
 
+from . import kit
+
 # A MOS capacitor runs under up to STACK_ROWS rows of MiM units, which stand ROW_GAP um apart over it.
 STACK_ROWS = 4
 ROW_GAP = 1.0
@@ -19,9 +21,33 @@ class OneKind:
         return "n" if self.kind.startswith("pfet") else "p"
 
 
+# The converter's peak switch current is about 1 mA for 16 um of switch width. A switch's met2 keeps that peak within
+# DESIGN_DENSITY, 71 % of the kit's average current limit of met2; the average current is lower than the peak.
+PEAK_CURRENT_MA_PER_UM = 1 / 16
+DESIGN_DENSITY_MA_PER_UM = 2.0
+
+# Each drain stripe's current leaves it through one met2 tine, which carries two half fingers' current. The stripe's
+# met1 runs beside the tine, tied to it by via1 every pitch, and carries its share by width, which climbs into the
+# tine at the stripe's end; even through the last via1 alone, that share keeps within via1's limit.
+DRAIN_TINE_UM = 0.34
+DRAIN_MET1_UM = (kit.VIA1_SIZE + 2 * kit.VIA1_ENCLOSURE) / 1000
+WIDEST_FINGER = math.floor(min(DESIGN_DENSITY_MA_PER_UM * DRAIN_TINE_UM,
+                               kit.VIA1_DC_MA * (DRAIN_MET1_UM + DRAIN_TINE_UM) / DRAIN_MET1_UM)
+                           / (2 * PEAK_CURRENT_MA_PER_UM) * 100) / 100
+
+
+def on_finger_grid(width):
+    """Whether a finger width is a whole count of 10 nm, so that Magic draws its half on the 5 nm grid unrounded."""
+    return abs(width * 100 - round(width * 100)) < 1e-6
+
+
 @dataclasses.dataclass(frozen=True)
 class Switch(OneKind):
-    """One multi-finger MOS device with shared source and drain, in its own guard ring."""
+    """One multi-finger MOS device with shared source and drain, in its own guard ring.
+
+    width is one finger's. A finger is at most WIDEST_FINGER wide, so that a stripe between two fingers carries no
+    more than the design density in its met2 tine, and its met1's share no more than via1's limit.
+    """
 
     name: str
     kind: str
@@ -32,9 +58,30 @@ class Switch(OneKind):
     ports = ("D", "G", "S", "B")
     template = "switch.spice.j2"
 
+    def __post_init__(self):
+        if self.kind not in ("nfet_01v8", "pfet_01v8"):
+            raise ValueError(f"{self.name}: a switch is of nfet_01v8 or pfet_01v8, not {self.kind}")
+        if self.fingers < 2:
+            raise ValueError(f"{self.name}: a switch takes 2 fingers or more, not {self.fingers}")
+        if self.width > WIDEST_FINGER + 1e-9:
+            raise ValueError(f"{self.name}: fingers of {self.width:g} um carry more than {DESIGN_DENSITY_MA_PER_UM:g} mA/um "
+                             f"in met2 at the peak current; the widest finger is {WIDEST_FINGER:g} um")
+        if not on_finger_grid(self.width):
+            raise ValueError(f"{self.name}: a finger of {self.width:g} um is off the 10 nm grid, so Magic would round its half")
+
+    @classmethod
+    def sized(cls, name, kind, total_width, length):
+        """The switch of the fewest fingers, each on the 10 nm grid and at most WIDEST_FINGER, that add up to total_width."""
+        least = max(2, math.ceil(total_width / WIDEST_FINGER - 1e-9))
+        for fingers in range(least, least + 200):
+            width = total_width / fingers
+            if on_finger_grid(width):
+                return cls(name, kind, round(width, 3), length, fingers)
+        raise ValueError(f"{name}: no count of fingers from {least} to {least + 199} splits {total_width:g} um on the 10 nm grid")
+
     @property
     def total_width(self):
-        return self.width * self.fingers
+        return round(self.width * self.fingers, 3)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -171,14 +218,17 @@ class Mirror(OneKind):
         return palindrome("R", "O", (self.units, self.ratio * self.units))
 
 
-# S3, S6 and S8 take 16 um of nfet, and S2 34 um of pfet
+# switch_n16 serves S3, S6 and S8 and switch_p34 serves S2 at the first plan's sizes; switch_n10 and switch_p39 are
+# the smallest nfet and the largest pfet switch of the plan's sizing point (S7 and S2)
 # capstack_power is one flying capacitor of one converter cell; capstack_matched is the front end's MiM array
 # the pairs suit an amplifier on the 0.47 V to 0.66 V rail, and the mirrors the clock bias at 1 uA
 CELLS = {
     cell.name: cell
     for cell in (
-        Switch("switch_n16", "nfet_01v8", 8.0, 0.15, 2),
-        Switch("switch_p34", "pfet_01v8", 8.5, 0.15, 4),
+        Switch.sized("switch_n16", "nfet_01v8", 16, 0.15),
+        Switch.sized("switch_p34", "pfet_01v8", 34, 0.15),
+        Switch.sized("switch_n10", "nfet_01v8", 10, 0.15),
+        Switch.sized("switch_p39", "pfet_01v8", 39, 0.15),
         CapStack("capstack_power", 4, 4, unit=30.0),
         CapStack("capstack_matched", 4, 4, unit=10.0, dummies=True, mos=False),
         Pair("pair_n32", "nfet_01v8", 4.0, 1.0, 4),

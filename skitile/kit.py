@@ -32,13 +32,19 @@ MCON_SIZE, MCON_SPACE = 170, 190
 VIA1_SIZE, VIA1_SPACE = 150, 170
 VIA1_ENCLOSURE, VIA1_END = 55, 85
 VIA2_SIZE = VIA3_SIZE = 200
-MET1_SPACE = 140
+VIA2_MET2_ENCLOSURE, VIA2_MET2_END, VIA2_MET3_ENCLOSURE = 40, 85, 65
+MET1_SPACE = MET2_SPACE = 140
 TAP_LICON_ENCLOSURE = 120
 IMPLANT_ENCLOSURE = 125
 NWELL_TAP_ENCLOSURE = 180
 NWELL_PTAP_SPACE = 340
 DIFF_TAP_SPACE = 270
 NPC_SPACE = 270
+
+# Average current limits at Tj = 90 C, from the kit's technology LEF for sky130_fd_sc_hd
+# (libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__max.tlef, DCCURRENTDENSITY of LAYER met1, via, met2 and mcon)
+MET1_DC_MA_PER_UM = MET2_DC_MA_PER_UM = 2.8
+MCON_DC_MA, VIA1_DC_MA = 0.36, 0.29
 
 # metal3 beside a MiM: unrelated metal3 keeps clear of capm, and wide metal3 keeps its own spacing
 MIM_UNRELATED_METAL3 = 1340

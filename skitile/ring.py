@@ -65,6 +65,6 @@ def draw(layout, cell, inner, kind, port, width=WIDTH):
 def around(layout, cell, clearance, kind, port):
     """Draw a ring whose tap keeps clearance from everything that the cell has drawn on the device layers."""
     drawn = db.Box()
-    for pair in (kit.DIFF, kit.POLY, kit.LI, kit.MET1, kit.MET2, kit.NSDM, kit.PSDM, kit.NPC):
+    for pair in (kit.DIFF, kit.POLY, kit.LI, kit.MET1, kit.MET2, kit.MET3, kit.NSDM, kit.PSDM, kit.NPC):
         drawn += geometry.region(layout, cell, pair).bbox()
     return draw(layout, cell, drawn.enlarged(clearance, clearance), kind, port)

@@ -12,6 +12,12 @@ import klayout.db as db
 from . import BUILD, kit
 
 IMPLANTS = {"p": kit.PSDM, "n": kit.NSDM}
+IMPLANT_NAMES = {"p": "psdm", "n": "nsdm"}
+OPPOSITE = {"p": "n", "n": "p"}
+
+# The kit module names no deep n-well, so its layer is given here.
+DNWELL = (64, 18)
+
 CONDUCTORS = (kit.LI, kit.MET1, kit.MET2, kit.MET3)
 VIAS = ((kit.LI, kit.MCON, kit.MET1), (kit.MET1, kit.VIA1, kit.MET2), (kit.MET2, kit.VIA2, kit.MET3))
 
@@ -22,10 +28,21 @@ TEXTS = {conductor: (kit.LABEL[conductor], (conductor[0], 16), conductor) for co
 CUTS = (("licon", kit.LICON, kit.LICON_SIZE + kit.LICON_SPACE), ("mcon", kit.MCON, kit.MCON_SIZE + kit.MCON_SPACE))
 
 PLACES = 4  # places listed in one finding
+SIDES = ("left", "bottom", "right", "top")
 
 
 class CannotCheck(Exception):
     pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Label:
+    """One text as drawn, on its layer, in top cell coordinates, with the cell that holds it."""
+
+    pair: tuple
+    string: str
+    position: db.Point
+    owner: str
 
 
 @dataclasses.dataclass(frozen=True)
@@ -54,6 +71,9 @@ class View:
             tops = ", ".join(cell.name for cell in self.layout.top_cells()) or "none"
             raise CannotCheck(f"layout {path} has no cell {name} (top cells: {tops})")
         self.cell = self.layout.cell(name)
+
+        # read the labels before flattening, while each one still lies in its own cell
+        self.labels = self.read_labels()
         self.cell.flatten(True)
         self.dbu = self.layout.dbu
         self.regions = {}
@@ -67,8 +87,17 @@ class View:
             self.regions[pair] = db.Region(self.cell.begin_shapes_rec(self.index(pair))).merged()
         return self.regions[pair]
 
-    def texts(self, pair):
-        return db.Texts(self.cell.begin_shapes_rec(self.index(pair)))
+    def read_labels(self):
+        labels = []
+        for pair in sorted({pair for pairs in TEXTS.values() for pair in pairs}):
+            shapes = self.cell.begin_shapes_rec(self.index(pair))
+            while not shapes.at_end():
+                shape = shapes.shape()
+                if shape.is_text():
+                    text = shape.text.transformed(shapes.trans())
+                    labels.append(Label(pair, text.string, text.position(), self.layout.cell(shapes.cell_index()).name))
+                shapes.next()
+        return labels
 
     def box(self, values):
         left, bottom, right, top = (round(value / self.dbu) for value in values)
@@ -98,6 +127,9 @@ class View:
 
     def point(self, x, y):
         return f"({self.um(x)}, {self.um(y)})"
+
+    def span(self, box):
+        return f"from {self.point(box.left, box.bottom)} to {self.point(box.right, box.top)}"
 
     def places(self, region):
         """Centres of a region's pieces, largest first, as text in um."""
@@ -146,8 +178,14 @@ def find_loop(view, ring, subject, band, tap):
     outer = band.bbox()
     pieces = tap.overlapping(band)
     if pieces.is_empty():
-        return None, [Finding(subject, f"ring open: no {kind} tap along the declared ring from "
-                                       f"{view.point(outer.left, outer.bottom)} to {view.point(outer.right, outer.top)} um")]
+        # Name the closed loops drawn elsewhere, but tie none of them to the statement, because a cell can hold more than one.
+        text = f"ring open: no {kind} tap along the declared ring {view.span(outer)} um"
+        elsewhere = [polygon.bbox() for polygon in tap.each() if polygon.holes()]
+        if elsewhere:
+            spans = " and ".join(view.span(box) for box in elsewhere[:PLACES])
+            more = f" and {len(elsewhere) - PLACES} more" if len(elsewhere) > PLACES else ""
+            text += f"; closed {kind} tap loops lie elsewhere, {spans} um{more}"
+        return None, [Finding(subject, text)]
 
     loops = [polygon for polygon in pieces.each() if polygon.holes()]
     if not loops:
@@ -176,7 +214,7 @@ def find_loop(view, ring, subject, band, tap):
 
 
 def check_cover(view, subject, kind, loop, hole):
-    """li and met1 over the tap, and the well under it."""
+    """li and met1 over the tap."""
     findings = []
     tap = db.Region(loop)
     hull = db.Region(hull_of(loop))
@@ -188,18 +226,83 @@ def check_cover(view, subject, kind, loop, hole):
             gaps = crossings(bare, hull, opening)
             findings.append(Finding(subject, f"{name} gap: {name} over the {kind} tap is broken across the ring at "
                                              f"{view.places(gaps if not gaps.is_empty() else bare)}"))
-
-    well = view.region(kit.NWELL)
-    if kind == "n" and not (tap - well).is_empty():
-        findings.append(Finding(subject, f"nwell missing: the n tap lies outside nwell at {view.places(tap - well)}"))
-    if kind == "p" and not (tap & well).is_empty():
-        findings.append(Finding(subject, f"tap in nwell: the p tap lies in nwell at {view.places(tap & well)}"))
     return findings
 
 
-def sides(loop, hole):
+def check_well(view, subject, kind, loop, hole):
+    """The well under the tap, and for an n ring the same well under the p diffusion that it guards."""
+    tap = db.Region(loop)
+    deep = view.region(DNWELL) & db.Region(hull_of(loop))
+    if not deep.is_empty():
+        return [Finding(subject, f"cannot check: deep nwell ({DNWELL[0]}/{DNWELL[1]}) lies under the {kind} ring at "
+                                 f"{view.places(deep)}, and the check follows wells drawn on nwell alone")]
+
+    well = view.region(kit.NWELL)
+    findings = []
+    if kind == "p" and not (tap & well).is_empty():
+        findings.append(Finding(subject, f"tap in nwell: the p tap lies in nwell at {view.places(tap & well)}"))
+    if kind == "n":
+        if not (tap - well).is_empty():
+            findings.append(Finding(subject, f"nwell missing: the n tap lies outside nwell at {view.places(tap - well)}"))
+        guarded = view.region(kit.DIFF) & view.region(kit.PSDM) & db.Region(hole)
+        apart = guarded - well.interacting(tap)
+        if not apart.is_empty():
+            findings.append(Finding(subject, f"well apart: p diffusion inside the n ring lies outside the nwell under its tap at "
+                                             f"{view.places(apart)}, so the ring does not tie that well"))
+    return findings
+
+
+def outline(polygon, inward):
+    """The box along which most of each side of a polygon's hull runs, or None when a side has no edge along x or y.
+
+    Notches and bumps shorter than half their side leave the box in place. On a tie the edge farther
+    out is taken, or farther in when inward, so the side is read at its wider width.
+    """
+    lengths = {side: {} for side in SIDES}
+    for edge in hull_of(polygon).each_edge():
+        # a hull runs clockwise, so its inside lies to the right of each edge
+        if edge.dy() == 0 and edge.dx() != 0:
+            side, at = ("bottom" if edge.dx() < 0 else "top"), edge.p1.y
+        elif edge.dx() == 0 and edge.dy() != 0:
+            side, at = ("left" if edge.dy() > 0 else "right"), edge.p1.x
+        else:
+            continue
+        lengths[side][at] = lengths[side].get(at, 0) + edge.length()
+    if not all(lengths.values()):
+        return None
+
+    edges = {}
+    for side in SIDES:
+        outward = -1 if side in ("left", "bottom") else 1
+        sense = -outward if inward else outward
+        edges[side] = max(lengths[side], key=lambda at: (lengths[side][at], sense * at))
+    return db.Box(edges["left"], edges["bottom"], edges["right"], edges["top"])
+
+
+def frame_of(view, subject, kind, loop, hole):
+    """The tap loop's outer and inner outline, or the finding that says why it cannot be read."""
+    outer, inner = outline(loop, False), outline(hole, True)
+    if outer is None or inner is None or not (outer.left < inner.left < inner.right < outer.right
+                                              and outer.bottom < inner.bottom < inner.top < outer.top):
+        centre = loop.bbox().center()
+        return None, [Finding(subject, f"cannot check: the {kind} tap loop centred at {view.point(centre.x, centre.y)} um has no "
+                                       f"four sides along x and y, so its contact rows cannot be followed")]
+    return (outer, inner), []
+
+
+def check_place(view, ring, subject, frame):
+    """The drawn loop's outline against the statement's boxes."""
+    outer, inner = frame
+    stated_outer, stated_inner = view.box(ring["outer_um"]), view.box(ring["inner_um"])
+    if (outer, inner) == (stated_outer, stated_inner):
+        return []
+    return [Finding(subject, f"ring misplaced: the {ring['kind']} tap loop is closed but not where stated; it is drawn {view.span(outer)} um "
+                             f"around a hole {view.span(inner)} um, and stated {view.span(stated_outer)} um around a hole {view.span(stated_inner)} um")]
+
+
+def sides(frame):
     """Each side's name, drawn bar, whether it runs along x, its centre line, and its corners on that line."""
-    outer, inner = hull_of(loop).bbox(), hole.bbox()
+    outer, inner = frame
     left, right = (outer.left + inner.left) / 2, (outer.right + inner.right) / 2
     bottom, top = (outer.bottom + inner.bottom) / 2, (outer.top + inner.top) / 2
     return (
@@ -210,20 +313,15 @@ def sides(loop, hole):
     )
 
 
-def check_contacts(view, subject, kind, loop, hole):
+def check_contacts(view, subject, kind, loop, frame):
     """Cut rows along every side, with every run between cuts, or from a corner, under twice the least pitch."""
-    if loop.holes() != 1 or not hull_of(loop).is_box() or not hole.is_box():
-        centre = loop.bbox().center()
-        return [Finding(subject, f"cannot check: the {kind} tap loop centred at {view.point(centre.x, centre.y)} um is not "
-                                 f"a rectangle with one hole, so its contact rows cannot be followed")]
-
     tap = db.Region(loop)
     carriers = {"licon": tap & view.region(kit.LI), "mcon": view.region(kit.LI) & view.region(kit.MET1)}
     findings = []
     for name, pair, pitch in CUTS:
         limit = 2 * view.nm(pitch)
         centres = [polygon.bbox().center() for polygon in view.region(pair).inside(carriers[name]).each()]
-        for side, bar, along_x, line, corners in sides(loop, hole):
+        for side, bar, along_x, line, corners in sides(frame):
             inside = [point for point in centres if bar.contains(point)]
             low, high = corners
             if not inside:
@@ -252,19 +350,30 @@ def check_port(view, subject, kind, port, tap):
     nets = [extractor.probe_net(layers[kit.MET1], interior_point(polygon)) for polygon in metal.each()]
     nets = [net for net in nets if net is not None]
 
-    stray = []
+    # sort the port's labels into those on the ring's net, in the top cell or in a child, and the rest
+    own, child, stray = [], [], []
     for conductor in CONDUCTORS:
         reach = db.Region()
         for net in nets:
             reach += extractor.shapes_of_net(net, layers[conductor], True)
-        for pair in TEXTS[conductor]:
-            for text in view.texts(pair).each():
-                if text.string != port:
-                    continue
-                spot = text.position()
-                if not reach.interacting(db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1))).is_empty():
-                    return []
-                stray.append(f"{view.point(spot.x, spot.y)} um on {pair[0]}/{pair[1]}")
+        for label in view.labels:
+            if label.string != port or label.pair not in TEXTS[conductor]:
+                continue
+            spot = label.position
+            place = f"{view.point(spot.x, spot.y)} um on {label.pair[0]}/{label.pair[1]}"
+            if label.owner != view.name:
+                place += f" in child cell {label.owner}"
+            if reach.interacting(db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1))).is_empty():
+                stray.append(place)
+            else:
+                (own if label.owner == view.name else child).append(place)
+
+    if own:
+        return []
+    if child:
+        # Ports are labelled in the top cell itself, so a label that only a child carries does not tie the ring.
+        return [Finding(subject, f"ring not connected: no label {port} in {view.name} itself, so the ring is not tied to a port "
+                                 f"labelled in the top cell; the label lies at {', '.join(child)}")]
     if not stray:
         return [Finding(subject, f"ring not connected: no label {port} in {view.name}")]
     return [Finding(subject, f"ring not connected: label {port} at {', '.join(stray)} is not on a shape connected to the {kind} ring's met1")]
@@ -275,13 +384,27 @@ def check_ring(view, ring):
     subject = f"{view.name} ring {ring['port']}"
     kind = ring["kind"]
     band = db.Region(view.box(ring["outer_um"])) - db.Region(view.box(ring["inner_um"]))
-    tap = (view.region(kit.TAP) & view.region(IMPLANTS[kind])).merged()
 
-    found, findings = find_loop(view, ring, subject, band, tap)
+    # tap under the opposite implant is no tap of the ring's kind
+    other = IMPLANTS[OPPOSITE[kind]]
+    tap = ((view.region(kit.TAP) & view.region(IMPLANTS[kind])) - view.region(other)).merged()
+    findings = []
+    wrong = view.region(kit.TAP).overlapping(band) & view.region(other)
+    if not wrong.is_empty():
+        findings.append(Finding(subject, f"wrong implant: {IMPLANT_NAMES[OPPOSITE[kind]]} lies over the {kind} ring's tap at "
+                                         f"{view.places(wrong)}, so that part is no {kind} tap"))
+
+    found, loop_findings = find_loop(view, ring, subject, band, tap)
+    findings += loop_findings
     if found is not None:
         loop, hole = found
         findings += check_cover(view, subject, kind, loop, hole)
-        findings += check_contacts(view, subject, kind, loop, hole)
+        findings += check_well(view, subject, kind, loop, hole)
+        frame, frame_findings = frame_of(view, subject, kind, loop, hole)
+        findings += frame_findings
+        if frame is not None:
+            findings += check_place(view, ring, subject, frame)
+            findings += check_contacts(view, subject, kind, loop, frame)
     pieces = tap.overlapping(band)
     if not pieces.is_empty():
         findings += check_port(view, subject, kind, ring["port"], pieces)

@@ -1,35 +1,57 @@
-"""ngspice runs of the benches"""
+"""ngspice runs of kit-only decks"""
 
-import argparse
-import concurrent.futures
+# Every bench that instantiates a cell runs through signoff sim. signoff refuses a deck that instantiates none of
+# the cells, and a command bench whose command never reads the cells' netlist, so a second simulation drawn from
+# the kit's devices alone (tests/cases/mirror_kit.sp) runs here.
+
 import math
 import re
 import subprocess
 import tempfile
-import tomllib
 from pathlib import Path
 
-from . import BUILD, ROOT, cells, kit, schematic
+from . import kit
 
 SECONDS = 300
-LIMITS = ROOT / "signoff" / "skitile.limits.toml"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)((\s+\w+=\s*\S+)*)\s*$")
 TROUBLE = re.compile(r"\berror\b|failed|aborted|timestep too small", re.IGNORECASE)
 OWN_SETTINGS = re.compile(r"^\s*\.(lib|inc|include|temp)\b", re.IGNORECASE)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+KEPT = re.compile(r"^\s*(\*.*|\.param\s.*)?$", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
     pass
 
 
-def schematics(folder):
-    """Every library cell's subcircuit, written to folder."""
-    return [schematic.write(cell, Path(folder)) for cell in cells.CELLS.values() if getattr(cell, "template", None)]
+def corner_models(process, library=None):
+    """The lines of the kit's .lib section of process, each .include made absolute."""
+    library = Path(library) if library else kit.models()
+    if not library.is_file():
+        raise SimulationError(f"the kit's model library {library} is missing")
+
+    # Include the section's files, not the library: ngspice's .lib reads the files of every section, about 3.6 s a run.
+    lines = library.read_text().splitlines()
+    starts = [number for number, line in enumerate(lines) if line.split() == [".lib", process]]
+    if len(starts) != 1:
+        raise SimulationError(f"{library} has {len(starts)} sections named {process}")
+    section = []
+    for line in lines[starts[0] + 1:]:
+        if line.split() == [".endl", process]:
+            return section
+        include = INCLUDE.match(line)
+        if include:
+            section.append(f".include {(library.parent / include.group(1)).resolve()}")
+        elif KEPT.match(line):
+            section.append(line)
+        else:
+            raise SimulationError(f"unread line in section {process} of {library}: {line.strip()}")
+    raise SimulationError(f"section {process} of {library} has no .endl")
 
 
-def compose(deck, netlists, process, temp, vdd):
-    """The deck followed by the cells, the kit's models and the corner."""
+def compose(deck, process, temp, vdd):
+    """The deck followed by the corner's models, temperature and supply."""
     lines = deck.splitlines()
     for line in lines:
         if OWN_SETTINGS.match(line):
@@ -41,9 +63,8 @@ def compose(deck, netlists, process, temp, vdd):
         lines = lines[:ends[-1]]
 
     # The corner's .param comes last, so it overrides the deck's default for hand runs.
-    models = kit.models()
-    lines += [f".include {Path(netlist).resolve()}" for netlist in netlists]
-    lines += [f".lib {models} {process}", f".temp {temp}", f".param vdd={vdd}", ".end"]
+    lines += corner_models(process)
+    lines += [f".temp {temp}", f".param vdd={vdd}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -93,9 +114,9 @@ def figures(log):
     return found
 
 
-def run(deck, netlists, process, temp, vdd, expected, folder=None, seconds=SECONDS):
-    """The figures of one bench deck at one corner, each of expected among them."""
-    text = compose(Path(deck).read_text(), netlists, process, temp, vdd)
+def run(deck, process, temp, vdd, expected, folder=None, seconds=SECONDS):
+    """The figures of one kit-only deck at one corner, each of expected among them."""
+    text = compose(Path(deck).read_text(), process, temp, vdd)
     if folder is None:
         with tempfile.TemporaryDirectory(prefix="skitile-spice-") as scratch:
             log = simulate(text, scratch, seconds)
@@ -107,47 +128,3 @@ def run(deck, netlists, process, temp, vdd, expected, folder=None, seconds=SECON
     if missing:
         raise SimulationError(f"{Path(deck).name} at {process} {temp} C printed no {', '.join(missing)}")
     return found
-
-
-def corners(path=LIMITS):
-    """The specification's corners as (name, process, temp, vdd)."""
-    table = tomllib.loads(Path(path).read_text())
-    return [(corner["name"], corner["process"], corner["temp"], corner["vdd"]) for corner in table["corner"]]
-
-
-def significant(value, digits=4):
-    """value to digits significant figures, or to the unit when it is larger."""
-    places = max(0, digits - 1 - math.floor(math.log10(abs(value))))
-    return f"{value:.{places}f}"
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Run a bench deck on the schematics at every corner.")
-    parser.add_argument("deck", type=Path)
-    parser.add_argument("figure", nargs="+", help="figures that every run must print")
-    parser.add_argument("--jobs", type=int, default=4)
-    arguments = parser.parse_args()
-
-    # render the cells
-    output = BUILD / "spice" / arguments.deck.stem
-    netlists = schematics(output / "cells")
-
-    # run the corners, one ngspice each
-    results = {}
-    with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-        runs = {pool.submit(run, arguments.deck, netlists, process, temp, vdd, arguments.figure, output / name): name
-                for name, process, temp, vdd in corners()}
-        for future in concurrent.futures.as_completed(runs):
-            name = runs[future]
-            results[name] = future.result()
-            print(f"{name}: done", flush=True)
-
-    # print the table in the specification's order
-    print("| corner | " + " | ".join(arguments.figure) + " |")
-    print("|---" * (len(arguments.figure) + 1) + "|")
-    for name, *_ in corners():
-        print(f"| {name} | " + " | ".join(significant(results[name][figure]) for figure in arguments.figure) + " |")
-
-
-if __name__ == "__main__":
-    main()

@@ -1,5 +1,6 @@
 """Helpers shared by the layout and bench tests"""
 
+import math
 import re
 import shutil
 import subprocess
@@ -43,9 +44,18 @@ def check_ring_kind(kind, layout, top):
         assert well.is_empty()
 
 
-def signoff_sim(bench, corner="tt_27"):
-    """The output of signoff sim for one bench on the extracted cells; any failure to run fails the test."""
-    command = ["signoff", "sim", "signoff/skitile.toml", bench, "--corner", corner]
+def signoff_sim(bench, corner="tt_27", config="signoff/skitile.toml", schematic=False, defines=None, out=None):
+    """The output of signoff sim for one bench, on the extracted cells or the schematics; any failure to run fails the test.
+
+    defines sets entries of the config's [vars], and out is the folder of its runs (signoff's default when None).
+    """
+    command = ["signoff", "sim", str(config), bench, "--corner", corner]
+    if schematic:
+        command.append("--schematic")
+    for name, value in (defines or {}).items():
+        command += ["-D", f"{name}={value}"]
+    if out is not None:
+        command += ["--out", str(out)]
     if shutil.which(command[0]) is None:
         pytest.fail(f"{command[0]} is not on PATH, so bench {bench} cannot run")
     print(f"running {' '.join(command)} in {ROOT}")
@@ -54,25 +64,33 @@ def signoff_sim(bench, corner="tt_27"):
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=MINUTES * 60, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         pytest.fail(f"{' '.join(command)} took over {MINUTES} minutes")
-    print(f"bench {bench} done in {time.monotonic() - start:.0f} s")
+    print(f"bench {bench} done in {time.monotonic() - start:.1f} s")
     if done.returncode:
         tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-12:])
         pytest.fail(f"{' '.join(command)} exited {done.returncode}:\n{tail}")
     return done.stdout
 
 
-def result_figures(output, header):
-    """{name: value} from the line of signoff sim's output that starts with header."""
-    line = next((line for line in output.splitlines() if line.startswith(header)), None)
-    if line is None:
-        pytest.fail(f"no '{header}' line in:\n{output}")
+def result_figures(output, header, expected=()):
+    """{name: value} from the line of signoff sim's output that starts with header, each of expected among them."""
+    lines = [line for line in output.splitlines() if line.startswith(header)]
+    if len(lines) != 1:
+        pytest.fail(f"{len(lines)} lines start with '{header}' in:\n{output}")
+    line = lines[0]
     pairs = re.findall(r"(\w+)=([^,\s]+)", line[len(header):])
     if not pairs:
         pytest.fail(f"no name=value pairs in: {line}")
     figures = {}
     for name, value in pairs:
+        if name in figures:
+            pytest.fail(f"{name} is printed twice in: {line}")
         try:
             figures[name] = float(value)
         except ValueError:
             pytest.fail(f"{name}={value} is not a number in: {line}")
+        if not math.isfinite(figures[name]):
+            pytest.fail(f"{name}={value} is not a finite number in: {line}")
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        pytest.fail(f"no {', '.join(missing)} in: {line}")
     return figures

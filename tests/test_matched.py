@@ -6,7 +6,7 @@ from collections import Counter
 import pytest
 
 from skitile import cells, kit, matched, schematic
-from tests.support import check_ring_kind, flat, labels_of, read_top
+from tests.support import flat, labels_of, read_top
 
 ROWS = [cell for cell in cells.CELLS.values() if isinstance(cell, (cells.Pair, cells.Mirror))]
 PAIRS = [cell for cell in ROWS if isinstance(cell, cells.Pair)]
@@ -84,12 +84,6 @@ def test_both_devices_are_wired_alike(built, cell):
         assert (low.width(), low.height()) == (high.width(), high.height())
         assert (low.left, low.right) == (high.left, high.right)
         assert axis - low.bottom == high.top - axis
-
-
-@pytest.mark.parametrize("cell", ROWS, ids=lambda cell: cell.name)
-def test_ring_kind_follows_the_device(built, cell):
-    layout, top = read_top(built / "gds" / f"{cell.name}.gds", cell.name)
-    check_ring_kind(cell.kind, layout, top)
 
 
 @pytest.mark.parametrize("cell", ROWS, ids=lambda cell: cell.name)

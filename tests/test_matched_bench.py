@@ -10,6 +10,9 @@ from tests.support import result_figures, signoff_sim
 
 RUNS = ROOT / "build" / "signoff"
 
+# a config whose bench "copy" runs the deck that its variable deck names
+COPY_CONFIG = "tests/cases/bench_copy.toml"
+
 # threshold matching constants of the kit, in mV um, for one device
 MATCHING_MV_UM = {"nfet_01v8": 3.356, "pfet_01v8": 5.856}
 
@@ -101,7 +104,7 @@ def kit_ratios(tmp_path_factory):
         assert (cell.kind, cell.width, cell.length, cell.ratio, cell.units) == size, f"{KIT_DECK.name} no longer matches {name}"
     folder = tmp_path_factory.mktemp("mirror_kit")
     print(f"running {KIT_DECK.name} at tt, 27 C in {folder}")
-    return spice.run(KIT_DECK, [], "tt", 27, 1.8, ["kit_ratio_error_n_pct", "kit_ratio_error_p_pct"], folder)
+    return spice.run(KIT_DECK, "tt", 27, 1.8, ["kit_ratio_error_n_pct", "kit_ratio_error_p_pct"], folder)
 
 
 @pytest.mark.parametrize("kind", ["n", "p"])
@@ -130,8 +133,8 @@ def test_planted_gate_shift_reads_back(tmp_path, shift_mv):
     copy = tmp_path / "pair_planted.sp"
     copy.write_text(planted)
     print(f"running {copy.name} on the schematics at tt, 27 C without mismatch, A's gate {shift_mv:+g} mV below G1")
-    netlists = spice.schematics(tmp_path / "cells")
-    found = spice.run(copy, netlists, "tt", 27, 1.8, ["offset_n_mv", "offset_p_mv"], tmp_path / "run")
+    output = signoff_sim("copy", config=COPY_CONFIG, schematic=True, defines={"deck": copy}, out=tmp_path / "signoff")
+    found = result_figures(output, "copy tt_27:", ["offset_n_mv", "offset_p_mv"])
     for figure in ("offset_n_mv", "offset_p_mv"):
         print(f"{figure} = {found[figure]:.4g} mV")
         assert found[figure] == pytest.approx(shift_mv, abs=0.02)

@@ -1,5 +1,4 @@
 * clock ring stopped-state study
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8 ibias=3u load=30f
 .param main=10 pair=3 small_pair=0

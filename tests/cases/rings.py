@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from skitile import geometry, kit, ring
+from skitile import geometry, kit, ring, ringcheck
 
 INNER = db.Box(-2000, -1500, 2000, 1500)
 OUTER = INNER.enlarged(ring.WIDTH, ring.WIDTH)
@@ -18,6 +18,13 @@ LEFT, RIGHT = (OUTER.left + INNER.left) // 2, (OUTER.right + INNER.right) // 2
 CUTS = {"licon": (kit.LICON, kit.LICON_SIZE, kit.LICON_SIZE + kit.LICON_SPACE),
         "mcon": (kit.MCON, kit.MCON_SIZE, kit.MCON_SIZE + kit.MCON_SPACE)}
 OTHER_GAP = 600  # a second, smaller run beside the one under test
+
+# notches and bumps on the bottom side, and the half of each edge past which the outline moves
+STEP = 100
+CHANGE_LEFT = -1200
+HALF = {"outer": OUTER.width() // 2, "inner": INNER.width() // 2}
+IMPLANTS = {"p": kit.PSDM, "n": kit.NSDM}
+OPPOSITE = {"p": kit.NSDM, "n": kit.PSDM}
 
 
 class Case:
@@ -61,12 +68,15 @@ class Case:
     def clear_labels(self):
         self.shapes(kit.LABEL[kit.MET1]).clear()
 
-    def write(self, folder, name):
-        """Write the GDS and its ring statement; return the statement's path."""
+    def add(self, pair, box):
+        self.shapes(pair).insert(box)
+
+    def write(self, folder, name, shift=(0, 0)):
+        """Write the GDS and its ring statement, with the stated boxes moved by shift in nm; return the statement's path."""
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(folder / f"{name}.gds"))
-        box = lambda one: [value / 1000 for value in (one.left, one.bottom, one.right, one.top)]
+        box = lambda one: [value / 1000 for value in (one.left + shift[0], one.bottom + shift[1], one.right + shift[0], one.top + shift[1])]
         statement = {"cell": self.cell.name, "layout": f"{name}.gds",
                      "rings": [{"kind": self.kind, "port": "B", "inner_um": box(self.ring.inner), "outer_um": box(self.ring.outer)}]}
         path = folder / f"{name}.json"
@@ -219,6 +229,94 @@ def open_well(folder):
     return case.write(folder, "open_well")
 
 
+def opposite_implant(folder, kind, across):
+    """The opposite implant over the top side's middle, through its outer 100 nm or across its whole width."""
+    case = Case(kind)
+    bottom = INNER.top - kit.IMPLANT_ENCLOSURE if across else OUTER.top - STEP
+    case.add(OPPOSITE[kind], db.Box(-200, bottom, 200, OUTER.top + kit.IMPLANT_ENCLOSURE))
+    return case.write(folder, f"opposite_implant_{kind}_{'across' if across else 'edge'}")
+
+
+def well_frame(folder, joined):
+    """An n ring on an nwell frame of its own, with the device in a second nwell, joined to the frame or apart."""
+    case = Case("n")
+    enclosure = kit.NWELL_TAP_ENCLOSURE
+    case.shapes(kit.NWELL).clear()
+    frame = db.Region(OUTER.enlarged(enclosure, enclosure)) - db.Region(INNER.enlarged(-enclosure, -enclosure))
+    case.shapes(kit.NWELL).insert(frame)
+    case.add(kit.NWELL, db.Box(-1000, -700, 1000, 700))
+    if joined:
+        case.add(kit.NWELL, db.Box(900, -200, INNER.right, 200))
+    return case.write(folder, f"well_frame_{'joined' if joined else 'apart'}")
+
+
+def tap_in_well(folder):
+    """A p ring with nwell drawn over the middle of its right side."""
+    case = Case("p")
+    case.add(kit.NWELL, db.Box(INNER.right - 200, -300, OUTER.right + 200, 300))
+    return case.write(folder, "tap_in_well")
+
+
+def deep_well(folder, kind):
+    """A ring drawn over deep nwell, whose wells the check does not follow."""
+    case = Case(kind)
+    case.add(ringcheck.DNWELL, OUTER.enlarged(1000, 1000))
+    return case.write(folder, f"deep_well_{kind}")
+
+
+def child_label(folder, also_top, conductor="met1"):
+    """B labelled on li or met1 in a child cell placed on the ring's left side, with or without B on met1 in the top cell too.
+
+    The check reads li labels before met1 labels, so the two conductors put the child's label before or after the top cell's.
+    """
+    case = Case("p")
+    if not also_top:
+        case.clear_labels()
+    child = case.layout.create_cell("label_b")
+    geometry.label(case.layout, child, {"li": kit.LI, "met1": kit.MET1}[conductor], "B", 0, 0)
+    case.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Vector(LEFT, -500))))
+    return case.write(folder, f"child_label_{conductor}_{'and_top' if also_top else 'only'}")
+
+
+def edge_change(folder, kind, change, edge, length=400):
+    """A notch cut into the bottom side's tap, or a bump added to it, STEP deep on its outer or inner edge.
+
+    The change starts at CHANGE_LEFT, which leaves room for one longer than half the side.
+    """
+    case = Case(kind)
+    y = OUTER.bottom if edge == "outer" else INNER.bottom
+    into_tap = 1 if edge == "outer" else -1
+    low, high = sorted((y, y + (STEP if change == "notch" else -STEP) * into_tap))
+    box = db.Box(CHANGE_LEFT, low, CHANGE_LEFT + length, high)
+    if change == "bump":
+        case.add(kit.TAP, box)
+        case.add(IMPLANTS[kind], box.enlarged(kit.IMPLANT_ENCLOSURE, kit.IMPLANT_ENCLOSURE))
+    else:
+        case.remove(kit.TAP, box)
+    return case.write(folder, f"{change}_{edge}_{kind}_{length}")
+
+
+def misplaced(folder, shift):
+    """A clean p ring whose statement is moved by shift, in nm."""
+    return Case("p").write(folder, f"misplaced_{shift[0]}_{shift[1]}", shift=shift)
+
+
+def diamond(folder):
+    """A closed p ring drawn as a diamond, which has no side along x or y to follow."""
+    case = Case("p")
+    for pair in (kit.TAP, kit.LI, kit.MET1, kit.PSDM, kit.LICON, kit.MCON):
+        case.shapes(pair).clear()
+    corners = lambda size: [db.Point(0, -size), db.Point(-size, 0), db.Point(0, size), db.Point(size, 0)]
+    loop = db.Polygon(corners(4000))
+    loop.insert_hole(corners(3500))
+    for pair in (kit.TAP, kit.LI, kit.MET1):
+        case.shapes(pair).insert(loop)
+    case.shapes(kit.PSDM).insert(db.Polygon(corners(4200)))
+    geometry.label(case.layout, case.cell, kit.MET1, "B", -3750, 0)
+    case.ring = ring.Ring("p", db.Box(-3500, -3500, 3500, 3500), db.Box(-4000, -4000, 4000, 4000), "B")
+    return case.write(folder, "diamond")
+
+
 def missing_layout(folder):
     path = Case("p").write(folder, "missing_layout")
     (Path(folder) / "missing_layout.gds").unlink()
@@ -286,6 +384,19 @@ def main(argv=None):
             written += [cut_run(folder, cut, 2 * pitch - 5, order), cut_run(folder, cut, 2 * pitch + 5, order)]
     written += [open_twice(folder, "first"), open_twice(folder, "last"), via_label(folder), open_well(folder), missing_layout(folder), truncated_layout(folder), text_layout(folder),
                 garbled_statement(folder), unknown_kind(folder), no_rings(folder)]
+
+    # implant, well, label, outline and placement cases
+    for kind in ("p", "n"):
+        written += [opposite_implant(folder, kind, across) for across in (False, True)]
+        written += [edge_change(folder, kind, change, edge) for change in ("notch", "bump") for edge in ("outer", "inner")]
+        written += [deep_well(folder, kind)]
+    for change in ("notch", "bump"):
+        for edge, half in HALF.items():
+            written += [edge_change(folder, "p", change, edge, half + step) for step in (-kit.GRID, 0, kit.GRID)]
+    written += [well_frame(folder, joined) for joined in (False, True)]
+    written += [child_label(folder, also_top, conductor) for also_top in (False, True) for conductor in ("li", "met1")]
+    written += [misplaced(folder, shift) for shift in ((kit.GRID, 0), (300, 0), (0, -300), (6000, 0))]
+    written += [tap_in_well(folder), diamond(folder)]
     for path in written:
         print(f"wrote {path}")
     return 0

@@ -8,8 +8,10 @@ Every device is drawn by the kit's own Magic generators from a Tcl script that s
 
 | Cell | Device | Size | Ports | Ring |
 |---|---|---|---|---|
-| switch_n16 | nfet_01v8, 2 fingers of 8 um, L = 0.15 um | 16 um | D G S B | p+ tap ring in the substrate, on B |
-| switch_p34 | pfet_01v8, 4 fingers of 8.5 um, L = 0.15 um | 34 um | D G S B | n+ tap ring in the n-well, on B |
+| switch_n16 | nfet_01v8, 4 fingers of 4 um, L = 0.15 um | 16 um | D G S B | p+ tap ring in the substrate, on B |
+| switch_p34 | pfet_01v8, 8 fingers of 4.25 um, L = 0.15 um | 34 um | D G S B | n+ tap ring in the n-well, on B |
+| switch_n10 | nfet_01v8, 2 fingers of 5 um, L = 0.15 um | 10 um | D G S B | p+ tap ring in the substrate, on B |
+| switch_p39 | pfet_01v8, 10 fingers of 3.9 um, L = 0.15 um | 39 um | D G S B | n+ tap ring in the n-well, on B |
 | capstack_power | 4 x 4 cap_mim_m3_1 of 30 um over 8 pfet_01v8 MOS capacitors (W = 123 um, L = 14.42 um) | 138 pF at 0.6 V | TOP BOT SUB | n+ ring of the n-well on BOT, p+ ring on SUB |
 | capstack_matched | 4 x 4 cap_mim_m3_1 of 10 um in a ring of 20 dummies on BOT, over the n-well | 3.56 pF | TOP BOT SUB | n+ ring of the n-well on BOT, p+ ring on SUB |
 | pair_n32 | two nfet_01v8 of 8 fingers of 4 um, L = 1 um, in ABBAABBA with end dummies | 32 um each | D1 D2 G1 G2 S B | p+ tap ring in the substrate, on B |
@@ -17,7 +19,7 @@ Every device is drawn by the kit's own Magic generators from a Tcl script that s
 | mirror_n4 | nfet_01v8 1:4 mirror, 2 and 8 fingers of 2 um, L = 4 um, in OOROO with end dummies | 4 uA from 1 uA | IN OUT S B | p+ tap ring in the substrate, on B |
 | mirror_p4 | pfet_01v8 1:4 mirror, 2 and 8 fingers of 2 um, L = 2 um, in OOROO with end dummies | 4 uA from 1 uA | IN OUT S B | n+ tap ring in the n-well, on B |
 
-A switch has shared source and drain diffusions. Source and drain each leave on a met2 plate (S over the lower half of the fingers, D over the upper half), and the gate contacts at both ends of the fingers are joined by a met1 strap. Ports are labelled on metal in the top cell. The characterisation is in [doc/switch.rst](doc/switch.rst).
+A switch has shared source and drain diffusions, and its current leaves every stripe along the stripe's whole length: each drain stripe through via1 into a met2 tine that runs up to the D bus, each source stripe through stacks of mcon, via1 and via2 into a met3 tine that runs down to the S bus. The gate contacts at both ends of the fingers are joined by met1 straps and a bar. `Switch.sized` splits a total width into the fewest fingers that keep the converter's peak current within the design density; switch_n10 and switch_p39 show the converter's smallest nfet and largest pfet sizes, and are checked by drc, lvs and pex like the others. Ports are labelled on metal in the top cell. The characterisation is in [doc/switch.rst](doc/switch.rst).
 
 A capacitor stack puts MiM units over pfet MOS capacitors in accumulation, with the gates on TOP and the n-well on BOT, so TOP must stay above BOT. Its structure, options and figures are in [doc/capstack.rst](doc/capstack.rst).
 
@@ -34,7 +36,7 @@ You need the machine's EDA tools on PATH (Magic, Netgen, KLayout, ngspice), `PDK
 | `make` | creates the Python environment in .venv, draws every device with Magic, assembles every cell with klayout.db and renders every netlist into build/ |
 | `make test` | runs pytest and then `signoff run signoff/skitile.toml`, and fails when either fails |
 
-The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `make check-rings` runs the guard-ring check on every built cell that declares a ring, `make timing-capstack` times the extraction and a 1 us transient of `capstack_power`, and `make survey-matched` runs the survey of single devices behind the pair and mirror sizes.
+The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `make check-rings` runs the guard-ring check on every built cell that declares a ring, `make timing-capstack` times the extraction and a 1 us transient of `capstack_power`, `make survey-matched` runs the survey of single devices behind the pair and mirror sizes, and `make clock-ring-stopped` runs the clock ring study of [doc/studies/clock_ring_stopped.rst](doc/studies/clock_ring_stopped.rst). Each study takes the kit's models from `PDK_ROOT`.
 
 The Python packages (numpy, scipy, spicelib, jinja2, pytest and klayout) come from PyPI, pinned in requirements.txt. `.ci/run` installs the Debian packages that the build uses and then calls `make test`.
 
@@ -42,9 +44,9 @@ The Python packages (numpy, scipy, spicelib, jinja2, pytest and klayout) come fr
 
 | Path | Holds |
 |---|---|
-| skitile/ | the package: kit layers and rules, the Magic runner, klayout.db helpers, the cells, the ring check |
+| skitile/ | the package: kit layers and rules, the Magic runner, klayout.db helpers, the cells, the ring check, and an ngspice runner for decks of the kit's devices alone |
 | skitile/templates/ | jinja2 templates of the Tcl scripts and SPICE subcircuits |
-| benches/ | ngspice decks that signoff runs; studies/ holds decks that are run by hand or by a make target |
+| benches/ | ngspice decks that signoff runs; studies/ holds decks that the make targets of the studies run |
 | signoff/ | skitile.toml, the locked limits, and the pending list |
 | tests/ | pytest tests; cases/ for inputs that the project writes, faults/ for planted patches |
 | doc/ | datasheets and the design review table |
