@@ -97,6 +97,9 @@ Every bench run in the tests now goes through ``signoff sim``. ``skitile/spice.p
    * - whole ``signoff run signoff/skitile.toml``, with four switches
      - 38.4 s wall (93.2 s user)
      - ``signoff run signoff/skitile.toml -j 6``; pex 26 s, spec 33 s, drc 12 s, lvs 7 s, the fault deleted_ring_segment 4 s
+   * - ``bash .ci/run`` on a fresh clone
+     - 1 min 58 s wall (3 min 18 s user)
+     - with an empty HOME and CI=true, at commit 9efb861; pytest took 55 s of it (286 passed, 1 listed miss), and ``signoff run`` ended SIGNOFF OPEN
    * - the tests that ran benches through the first release's runner
      - 5.0 s wall, against 20.4 s at commit 1460b27
      - ``.venv/bin/python -m pytest -q tests/test_spice.py tests/test_switch_bench.py tests/test_matched_bench.py::test_planted_gate_shift_reads_back``, here and in ``git archive 1460b27``
