@@ -23,19 +23,15 @@ vswing_p swing_p 0 pwl(0 {vdd} 0.1n {vdd} 0.2n 0)
 xcharge_n 0 swing_n 0 0 switch_n16
 xcharge_p supply swing_p supply supply switch_p34
 
-* Integrate each gate current on 1 F, so the node reads the gate charge in fC/um.
-fcharge_n charge_n 0 vswing_n {1e15/width_n}
-ccharge_n charge_n 0 1
-rcharge_n charge_n 0 1e12
-fcharge_p 0 charge_p vswing_p {1e15/width_p}
-ccharge_p charge_p 0 1
-rcharge_p charge_p 0 1e12
-
 .tran 1p 1n
 
 * measure once the gates have settled
 .meas tran ron_n_ohm_um find par('-drop*width_n/i(vdrain_n)') at=0.9n
 .meas tran ron_p_ohm_um find par('drop*width_p/i(vdrain_p)') at=0.9n
-.meas tran qg_n_fc_um find v(charge_n) at=0.9n
-.meas tran qg_p_fc_um find v(charge_p) at=0.9n
+
+* Integrate each gate current over the swing alone, so that no current left by the operating point counts.
+.meas tran charge_n integ i(vswing_n) from=0.1n to=0.9n
+.meas tran charge_p integ i(vswing_p) from=0.1n to=0.9n
+.meas tran qg_n_fc_um param='-1e15*charge_n/width_n'
+.meas tran qg_p_fc_um param='1e15*charge_p/width_p'
 .end

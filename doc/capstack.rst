@@ -12,6 +12,8 @@ All active units share one met3 sheet on TOP. The units stand 1.9 um apart in x,
 
 Under each column of a stack, two pfets run the whole height of the stack. Their diffusion is half the unit wide, so L = unit / 2 - 0.58 um (14.42 um for a 30 um unit) and W is the stack's height (123 um for four rows of 30 um). A stack holds up to four rows, and stacks stand 1.3 um apart for the gate heads. Each gate strap is taken up to the TOP sheet through via1, met2 and via2, 0.22 um clear of every capm, where Magic's rules ask for 0.1 um. The pfets of ``capstack_power`` fall in the kit's longest bin (L from 8 um to 20.2 um, W from 7 um up).
 
+The pfets are few and long because of the cost of simulating the extracted array. Signoff reduces Magic's resistor network to the device terminals and the capacitors' nodes, and the reduced network of BOT is nearly complete, because every terminal of BOT touches the n-well, the diffusion stripes and the metal bands. Its cost grows with the number of device terminals on BOT. The compute budget page, section Capacitor stack, gives the extraction and simulation times of this structure and of the first layout, with their share of the steady budget.
+
 An n+ tap stripe runs between the two pfets of each column and along every boundary between columns. Each stripe lies under a BOT band of met1 and met2 that also takes the pfets' source and drain. The n+ ring of the n-well surrounds the stripes 0.27 um from their ends, the bands join it on met1 and met2, and it carries met2 along its top and bottom. A p+ ring on SUB surrounds the n-well.
 
 BOT reaches the units' met4 in two ways. Without dummies, a met3 island 1.34 um outside the TOP sheet carries BOT from a met4 bus, which joins the columns at the top and bottom of the array, down through via2 to met2 over the n ring. With dummies, the dummies' met3 plate is on BOT and reaches the ring through via2 at its outer edge.
@@ -48,9 +50,7 @@ capstack_power     4 x 4  30 um     off      on   8 of W 123 um   130.12 x 127.5
 capstack_matched   4 x 4  10 um     20       off  none            76.32 x 71.53 um    "c"
 =================  =====  ========  =======  ===  ==============  ==================  ==========
 
-``capstack_power`` is one flying capacitor of one converter cell in the plan (about 140 pF). ``capstack_matched`` is a MiM array for the front end. Both pass drc, lvs and pex in ``signoff run``, and ``make check-rings`` checks both rings of each.
-
-The other two combinations of the options are not signed off. A trial build of all four combinations at 5 x 2 units of 12 um, with stacks of three and two rows, passed drc and lvs in ``signoff run`` on 2026-12-21. That run is not part of CI.
+``capstack_power`` is one flying capacitor (C1 or C2) of one converter cell in the plan (about 140 pF). ``capstack_matched`` is a MiM array with dummies for the front end's matched capacitors. Both pass drc, lvs and pex in ``signoff run``, and ``make check-rings`` checks both rings of each.
 
 Figures
 -------
@@ -70,51 +70,23 @@ matched_top_pct        %           capstack_matched, TOP to SUB over TOP to BOT
 
 The deck also prints the capacitances themselves (``c_low_pf``, ``c_high_pf``, ``c_top_sub_ff``, ``c_bot_sub_pf``, ``c_matched_pf`` and the matched array's parasitics) and ``esr_ohm``.
 
-Hand calculation
-----------------
-
-The capacitance of ``capstack_power`` at 0.6 V is the sum of three parts.
-
-===================================  ===============================================  =========
-Part                                 Calculation                                      Value
-===================================  ===============================================  =========
-MiM (the kit's model, 2.0 fF/um2     16 x 2.0 fF/um2 x (30 + 0.15)^2 um2              29.09 pF
-on the drawn size plus 0.15 um)
-MOS in accumulation at 0.6 V         8 x 123 um x 14.42 um x 7.55 fF/um2              107.1 pF
-wiring from TOP to BOT (Magic)       met1 and met2 bands under the met3 sheet         1.96 pF
-sum                                                                                   138.2 pF
-===================================  ===============================================  =========
-
-The 7.55 fF/um2 is the plan's survey figure for the pfet in accumulation at 0.6 V (architecture, section 1.3). Over the bounding box of 16594 um2 the sum gives 8.33 fF/um2. At 1.2 V the accumulation layer is strong, and the MOS part approaches the oxide's own capacitance, 3.9 x 8.854 pF/m / 4.23 nm = 8.16 fF/um2. That gives 115.8 pF, 146.8 pF in all and 8.85 fF/um2.
-
-The n-well covers 16146 um2, and Magic counts 0.12 fF/um2 from the well to the substrate. That puts 1.94 pF on BOT, so alpha is 1.94 / 138.2 = 1.40 %. TOP meets the substrate only at the edges of its met3 sheet, whose perimeter of 2 x (127.4 + 124.0) um at Magic's 40.99 aF/um gives 20.6 fF, or 0.015 %.
-
-The time constant is set by each pfet's gate and well, since the MiM units have only met3 and met4 in their path. Taken as poly from each strap to the middle of the device, a gate fed from both ends gives 48.2 ohm/sq x (123 / 2) / 14.42 / 2 = 103 ohm (the extraction gives 122 ohm). The well carries the charge from the taps on both sides across half the channel, 950 ohm/sq x (14.42 / 2) / 123 / 2 = 28 ohm. Each pfet holds 13.4 pF, so its own time constant is 131 ohm x 13.4 pF = 1.75 ns. The pfets hold 107.1 / 138.2 = 77.5 % of the array, and the array's time constant is the capacitance-weighted mean of its branches, 1.36 ns. About 2 ohm of BOT wiring from the label on the ring to the bands is shared by the whole array and adds 2 ohm x 138 pF = 0.28 ns, so the hand figure is 1.64 ns.
-
-The matched array has 16 x 2.0 x (10 + 0.15)^2 = 3.30 pF of MiM and 0.27 pF of wiring, 3.57 pF in all. Its TOP sheet is enclosed by the dummies' plate and lies over the n-well, so no capacitance reaches the substrate from TOP. Its n-well of 5203 um2 puts 0.62 pF on BOT.
-
-Limits
-------
-
-These rows are the project's own, and ``capstack_power`` must meet them at every corner.
+These rows are the project's own, and the extracted arrays must meet them at every corner.
 
 ======================  ===========  ===========  =================================================
 Row                     Limit        Hand value   Reason for the limit
 ======================  ===========  ===========  =================================================
-capstack_density_low    >= 7.5       8.33         the plan's stack density (architecture, 1.3)
+capstack_density_low    >= 7.5       8.33         the plan's stack density (the architecture, section 1.3)
 capstack_density_high   >= 7.5       8.85         the same density for C2, which has 1.2 V across
 capstack_alpha_bot      <= 1.8 %     1.40 %       the plan's 2 % for both nodes, less the top row
 capstack_alpha_top      <= 0.2 %     0.015 %      the rest of the plan's 2 %
-capstack_tau            <= 4.7 ns    1.64 ns      settling to 0.1 % takes 6.9 time constants, and phase 2 at 12 MHz lasts 0.4 x 83.3 ns less two 0.4 ns dead times, 32.5 ns
+capstack_tau            <= 4.7 ns    1.64 ns      a bound on the array's own series resistance, kept as first set (32.5 ns over 6.9 time constants)
+capstack_settling       <= 32.5 ns   117 ns       phase 2 at 12 MHz, 0.4 x 83.3 ns less two 0.4 ns dead times (bench ``settling``)
 capstack_matched_top    <= 0.5 %     0            the front end's sensitive plate must see no substrate
 ======================  ===========  ===========  =================================================
 
-``tests/test_capstack_bench.py`` compares every figure at tt, 27 C with the hand values above, within 25 %.
+The tau row was first set so that 6.9 time constants, which settle one RC to 0.1 %, fit in phase 2. The array is not one RC, and from an ideal step it takes 8.1 of its time constants to settle (see Settling below). The row stays as a bound on the array's own resistance, and the settling row measures the phase directly.
 
-Extracted figures
------------------
-
-These come from the whole ``signoff run signoff/skitile.toml`` of 2026-12-21, which ran bench ``capstack`` on Magic's extracted netlists at VDD = 1.8 V (verdict SIGNOFF OPEN, every capstack row met).
+The figures below come from the whole ``signoff run signoff/skitile.toml`` of 2026-12-21, which ran bench ``capstack`` on Magic's extracted netlists at VDD = 1.8 V (verdict SIGNOFF OPEN, every capstack row met).
 
 ===========  ==============  ==============  =============  =============  ======
 Corner       density, 0.6 V  density, 1.2 V  alpha_bot (%)  alpha_top (%)  tau
@@ -139,58 +111,103 @@ fs, 125 C    7.995           8.784           1.415          0.0175         1.875
 
 At tt, 27 C the array holds 138.0 pF at 0.6 V and 147.7 pF at 1.2 V, with 14.4 ohm of series resistance. The matched array holds 3.562 pF, with 0 fF from TOP and 0.693 pF from BOT to SUB (19.5 %) at every corner.
 
-The density is lowest at 125 C, where the pfet holds less at 0.6 V, and fs at 125 C leaves 6.6 % above the row. The MiM and the wiring do not move with the corners here, because no corner sets ``cap``.
+The density is lowest at 125 C, where the pfet holds less at 0.6 V, and fs at 125 C leaves 6.6 % above the row. The MiM and the wiring do not move with the corners here, because no corner sets ``cap``. Against the plan (the architecture, section 1.3), the density of 8.0 fF/um2 to 8.5 fF/um2 lies above its 7.5 fF/um2, because the pfets cover 86 % of the bounding box, and alpha on BOT of 1.33 % to 1.42 % lies below its 1.6 % for the well and 2 % for both nodes.
 
-How these differ from the plan
-------------------------------
+In a converter cell both flying capacitors carry a third of the cell's output charge in each phase. By the loss model of the architecture, section 1.4 (step 2), each adds ESR / 9 x (1 / 0.6 + 1 / 0.4) to its cell. Over 4 cells the series resistance of 14.1 ohm to 14.5 ohm makes about 0.23 x 14.4 ohm = 3.3 ohm of R_out, against the plan's 60 ohm.
 
-- The density is 8.0 fF/um2 to 8.5 fF/um2 of bounding box at 0.6 V, against the plan's 7.5 fF/um2 (architecture, 1.3), because the pfets cover 86 % of the bounding box.
-- alpha on BOT is 1.33 % to 1.42 %, against the plan's 1.6 % for the well and 2 % for both nodes. TOP adds only 0.017 %.
-- The series resistance is 14.1 ohm to 14.5 ohm. In a converter cell both flying capacitors carry a third of the cell's output charge in each phase, so by the loss model of architecture section 1.4 (step 2) each adds ESR / 9 x (1 / 0.6 + 1 / 0.4) to its cell. Over 4 cells that is about 0.23 x 14.4 ohm = 3.3 ohm of R_out, against the plan's 60 ohm.
-- One flying capacitor costs far more simulation time than the plan's section 7 assumed, see below.
+Settling
+--------
 
-Simulation cost
----------------
+The bench ``benches/settling.sp`` steps the voltage across ``capstack_power`` by 10 mV from 0.6 V, once through ``switch_n16`` held on (source at VDD/3, gate at VDD, as S3, S6 and S8 conduct) and once straight from an ideal source. It integrates each source's current into the charge delivered, reads the final charge at the end of a 300 ns window, and prints the time from the step to the last crossing of 99.9 % of it. A charge that still moves by more than a tenth of that band over the last 30 ns prints no figure, so the row fails rather than read a short window.
 
-Signoff reduces Magic's resistor network to the device terminals and the capacitors' nodes, and the reduced network of BOT is nearly complete, because every terminal of BOT touches the n-well, the diffusion stripes and the metal bands. Its cost grows with the number of device terminals on BOT, so the unit structure keeps the pfets few and long.
+=====================  ====  ==================================================================
+Figure                 Unit  Meaning
+=====================  ====  ==================================================================
+settling_ns            ns    0.1 % settling of the charge through switch_n16 (row capstack_settling)
+settling_direct_ns     ns    the same from the ideal source, with the array's own resistance alone
+=====================  ====  ==================================================================
 
-The times below were taken with ``make timing-capstack`` on 2026-12-21 on an 8-core machine with one ngspice thread. It extracts ``capstack_power`` and ``switch_n16`` with ``signoff extract`` and runs ``benches/studies/capstack_timing.sp``: 1 us of the array with BOT and SUB at ground and TOP driven through ``switch_n16``, held on, by a 10 MHz square wave between 0.5 V and 0.7 V, with steps of at most 0.1 ns. The times are ngspice's "Total analysis time", without model loading.
+The figures come from the whole ``signoff run signoff/skitile.toml`` of 2026-12-21 on Magic's extracted netlists (``capstack_power`` with "rc", ``switch_n16`` with "c") at VDD = 1.8 V.
 
-.. list-table::
-   :header-rows: 1
+===========  ===========  ==================
+Corner       settling_ns  settling_direct_ns
+===========  ===========  ==================
+tt, 27 C     111.50       16.07
+tt, -40 C    100.63       16.41
+tt, 125 C    124.05       15.46
+ss, 27 C     129.55       16.10
+ss, -40 C    116.87       16.44
+ss, 125 C    145.09       15.50
+ff, 27 C     95.50        16.02
+ff, -40 C    78.32        16.37
+ff, 125 C    110.53       15.42
+sf, 27 C     102.80       16.20
+sf, -40 C    92.14        16.51
+sf, 125 C    115.36       15.62
+fs, 27 C     122.55       15.92
+fs, -40 C    111.86       16.29
+fs, 125 C    134.64       15.25
+===========  ===========  ==================
 
-   * - Unit structure
-     - Extraction ("rc")
-     - Devices
-     - Resistors
-     - 1 us, Sparse
-     - 1 us, KLU
-   * - two pfets of W = 30 um under every unit (first layout)
-     - 34.8 s
-     - 48
-     - 4292
-     - 42.5 s
-     - not run
-   * - two pfets of W = 123 um under every column of a stack of four rows (this release)
-     - 35.4 s
-     - 24
-     - 1676
-     - 9.8 s
-     - 3.4 s
-   * - the same array extracted with "c" only
-     - not timed
-     - 24
-     - 0
-     - 0.79 s
-     - 0.79 s
+The row misses at every corner, by a factor of 2.4 to 4.5, and stands on ``signoff/pending``. The switch sets the time. switch_n16 has 108 Ohm at tt, 27 C (the switch datasheet), against the array's 14.4 Ohm, and one RC of 122.6 Ohm and 138.0 pF settles to 0.1 % in ln(1000) x 16.9 ns = 116.9 ns, 4.6 % above the simulated 111.5 ns. Meeting 32.5 ns would need about 34 Ohm in all, which leaves about 20 Ohm for the switch, five times less than switch_n16 has. The converter's plan sizes its switches so that R_SSL and R_FSL are about equal (the architecture, section 1.4), and in that regime the charge does not settle to 0.1 % within a phase. The plan's output resistance, sqrt(R_SSL^2 + R_FSL^2), stands for that partial settling, so the miss is a question for the sizing rather than for the array.
 
-The extraction time is the wall time of ``signoff extract`` for both cells, of which ``switch_n16`` takes about 1 s. The first layout was timed with the same deck before the change, and it is not kept.
+From the ideal source the array alone settles in 15.3 ns to 16.5 ns, 8.1 of its time constants at tt, 27 C (1.988 ns), within the 32.5 ns of phase 2 at every corner. One RC of 14.4 Ohm and 138.0 pF would take 13.7 ns, and the far units of the distributed array take 17 % longer. ``tests/test_settling_bench.py`` compares both figures at tt, 27 C with these single-RC figures, within 25 %, which catches a factor of 2, and checks that a 60 ns window prints no figure.
 
-Against the steady bench's 0.75 CPU minutes (architecture, section 7), one flying capacitor over a 0.6 us window costs about 5.9 s with ngspice's default solver, 13 % of the budget, and about 2.0 s with KLU, 4.5 %. The eight flying capacitors of the converter would take most of the budget even with KLU, and C_L, at three times the size, grows faster than its area. The extracted converter should therefore run with ``.options klu`` (``[spice] options`` in ``signoff/skitile.toml``), and C_L should be split into arrays of about the size of ``capstack_power``, one beside each cell. A trial array with a tap contact every 5 um and source and drain contacts over a tenth of their length took 17 % less time with KLU. This release does not take it, because it would raise the resistance of the well and the diffusion.
+Hand calculation at tt, 27 C
+----------------------------
 
-What the figures leave out
---------------------------
+The capacitance of ``capstack_power`` at 0.6 V is the sum of three parts.
+
+===================================  ===============================================  =========
+Part                                 Calculation                                      Value
+===================================  ===============================================  =========
+MiM (the kit's model, 2.0 fF/um2     16 x 2.0 fF/um2 x (30 + 0.15)^2 um2              29.09 pF
+on the drawn size plus 0.15 um)
+MOS in accumulation at 0.6 V         8 x 123 um x 14.42 um x 7.55 fF/um2              107.1 pF
+wiring from TOP to BOT (Magic)       met1 and met2 bands under the met3 sheet         1.96 pF
+sum                                                                                   138.2 pF
+===================================  ===============================================  =========
+
+The 7.55 fF/um2 is the plan's survey figure for the pfet in accumulation at 0.6 V (the architecture, section 1.3). Over the bounding box of 16594 um2 the sum gives 8.33 fF/um2. At 1.2 V the accumulation layer is strong, and the MOS part approaches the oxide's own capacitance, 3.9 x 8.854 pF/m / 4.23 nm = 8.16 fF/um2. That gives 115.8 pF, 146.8 pF in all and 8.85 fF/um2.
+
+The n-well covers 16146 um2, and Magic counts 0.12 fF/um2 from the well to the substrate. That puts 1.94 pF on BOT, and alpha is 1.94 / 138.2 = 1.40 %. TOP meets the substrate only at the edges of its met3 sheet, whose perimeter of 2 x (127.4 + 124.0) um at Magic's 40.99 aF/um gives 20.6 fF, or 0.015 %.
+
+The time constant is set by each pfet's gate and well, since the MiM units have only met3 and met4 in their path. Taken as poly from each strap to the middle of the device, a gate fed from both ends gives 48.2 ohm/sq x (123 / 2) / 14.42 / 2 = 103 ohm (the extraction gives 122 ohm). The well carries the charge from the taps on both sides across half the channel, 950 ohm/sq x (14.42 / 2) / 123 / 2 = 28 ohm. Each pfet holds 13.4 pF, and its own time constant is 131 ohm x 13.4 pF = 1.75 ns. The pfets hold 107.1 / 138.2 = 77.5 % of the array, and the capacitance-weighted mean of the branches is 1.36 ns. About 2 ohm of BOT wiring from the label on the ring to the bands is shared by the whole array and adds 2 ohm x 138 pF = 0.28 ns, which makes the hand figure 1.64 ns.
+
+The matched array has 16 x 2.0 x (10 + 0.15)^2 = 3.30 pF of MiM and 0.27 pF of wiring, 3.57 pF in all. Its TOP sheet is enclosed by the dummies' plate and lies over the n-well, so no capacitance reaches the substrate from TOP. Its n-well of 5203 um2 puts 0.62 pF on BOT.
+
+===================  =========  ===================
+Figure               Hand       Extracted, tt, 27 C
+===================  =========  ===================
+c_low_pf             138.2      138.0
+c_high_pf            146.8      147.7
+density_low_ff_um2   8.33       8.318
+density_high_ff_um2  8.85       8.902
+alpha_bot_pct        1.40       1.360
+alpha_top_pct        0.015      0.0168
+tau_ns               1.64       1.988
+c_matched_pf         3.57       3.562
+matched_top_pct      0          0
+===================  =========  ===================
+
+``tests/test_capstack_bench.py`` compares every figure at tt, 27 C with the hand values, within 25 %. The time constant reads 21 % above the hand figure, the most of any figure.
+
+Running the bench
+-----------------
+
+You can run the bench on the extracted arrays at one corner with::
+
+    signoff sim signoff/skitile.toml capstack --corner tt_27
+
+Bench ``settling`` runs the same way (``signoff sim signoff/skitile.toml settling --corner tt_27``), and takes about 16 s of CPU a corner. Leave out ``--corner`` to run every corner of ``signoff/skitile.limits.toml``. The command prints each corner's figures and the worst of each row, and leaves ``spec/table.md`` and ``spec/values.csv`` in its output folder under ``build/signoff/`` (or the folder that ``--out`` names). The compute budget page gives its run time.
+
+Known limits
+------------
 
 The kit's pfet model carries no resistance in the accumulation layer or along the gate, so the time constant holds only the extraction's wiring, well and gate-head resistances. It is therefore the extraction's estimate. It stays below the row by a factor of 2.3.
 
+Only ``capstack_power`` and ``capstack_matched`` are signed off. The other two combinations of the options passed drc and lvs in a trial build of all four combinations at 5 x 2 units of 12 um, with stacks of three and two rows, in ``signoff run`` on 2026-12-21. That run is not part of CI.
+
 The matched array's MiM mismatch is in the kit's model (``sw_mm_cmim``), and no row of this release uses it. The front end's design decides which plate goes to its sensitive node. TOP sees no substrate, while BOT carries the n-well.
+
+``capstack_matched_top`` reads exactly 0 % for the cell alone, because TOP's met3 sheet lies wholly inside the BOT frame. The measure works: a copy of the deck with 1 fF planted from TOP to SUB reads 0.028 % on the extracted array (``signoff sim tests/cases/bench_copy.toml copy -D deck=COPY --corner tt_27``, 2026-12-21), ``tests/test_capstack_bench.py`` reads the same plant back on the schematic (0.030 % of 3.297 pF), and the review of the landed primitives read 0.67 % with the n-well deleted. Any route of TOP out of the frame in a parent adds capacitance that this row cannot see, and the front end's bench must therefore read TOP's parasitic in place.

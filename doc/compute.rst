@@ -47,14 +47,38 @@ Capacitor stack
    * - one run of bench capstack, as signoff runs it
      - 1.0 s wall
      - one AC analysis of five extracted arrays, ``run.log`` of tt_27
-   * - ``signoff extract`` of ``capstack_power`` and ``switch_n16`` with "rc"
-     - 35.4 s wall
-     - ``make timing-capstack``
-   * - 1 us of ``capstack_power`` driven at 10 MHz through ``switch_n16``
-     - 9.8 s CPU with Sparse, 3.4 s with KLU
-     - ``make timing-capstack``, ngspice's analysis time; ``doc/capstack.rst`` gives the counts and the first layout's 42.5 s
 
-One flying capacitor costs 13 % of the steady run's 0.75 CPU minutes over a 0.6 us window with ngspice's default solver, and 4.5 % with KLU. The converter's eight flying capacitors and C_L would take most of that budget, so the converter's benches should run with KLU and C_L should be split into arrays of about 140 pF.
+The times below were taken with ``make timing-capstack``, with one ngspice thread. It extracts ``capstack_power`` and ``switch_n16`` with ``signoff extract`` and runs ``benches/studies/capstack_timing.sp``, which simulates 1 us of the array with BOT and SUB at ground and TOP driven through ``switch_n16``, held on, by a 10 MHz square wave between 0.5 V and 0.7 V, with steps of at most 0.1 ns. The extraction time is the wall time of ``signoff extract`` for both cells, of which ``switch_n16`` takes about 1 s. The simulation times are ngspice's "Total analysis time", without model loading. The first layout was timed with the same deck before the change to the present unit structure, and it is not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit structure
+     - Extraction ("rc")
+     - Devices
+     - Resistors
+     - 1 us, Sparse
+     - 1 us, KLU
+   * - two pfets of W = 30 um under every unit (first layout)
+     - 34.8 s
+     - 48
+     - 4292
+     - 42.5 s
+     - not run
+   * - two pfets of W = 123 um under every column of a stack of four rows (this release)
+     - 35.4 s
+     - 24
+     - 1676
+     - 9.8 s
+     - 3.4 s
+   * - the same array extracted with "c" only
+     - not timed
+     - 24
+     - 0
+     - 0.79 s
+     - 0.79 s
+
+Against the steady bench's 0.75 CPU minutes (the architecture, section 7), one flying capacitor over a 0.6 us window costs about 5.9 s with ngspice's default solver, 13 % of the budget, and about 2.0 s with KLU, 4.5 %. The eight flying capacitors of the converter would take most of the budget even with KLU, and the cost of C_L, at three times the size, grows faster than its area. The extracted converter should therefore run with ``.options klu`` (``[spice] options`` in ``signoff/skitile.toml``), and C_L should be split into arrays of about the size of ``capstack_power`` (about 140 pF), one beside each cell.
 
 Pair and mirror
 ---------------
@@ -112,3 +136,73 @@ Every bench run in the tests now goes through ``signoff sim``. ``skitile/spice.p
    * - ``tests/cases/mirror_kit.sp`` at tt, 27 C
      - 0.20 s wall, against 3.8 s with ``.lib`` at commit 1460b27
      - ``spice.run`` as ``tests/test_matched_bench.py`` calls it; both runs print the same two figures to 7 digits
+
+Repairs after the second review
+-------------------------------
+
+The repairs add bench settling, which runs two extracted ``capstack_power`` arrays for 300 ns at every corner, and tests that run bench switch on "rc" netlists. The runs below were made on 2026-12-21 on all eight cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - What
+     - Time
+     - Run
+   * - one run of bench settling, as signoff runs it
+     - 16.2 s CPU with KLU, 36.1 s with Sparse
+     - ``ngspice -b run.sp`` on the tt_27 deck of the whole run below, with its .spiceinit, and the same deck without ``.options klu``; both print the same settling times within 3 ps
+   * - whole ``signoff run signoff/skitile.toml``
+     - 60.1 s wall (4 min 52 s user)
+     - ``signoff run signoff/skitile.toml -j 8``; spec 55 s, pex 24 s, drc 13 s, lvs 7 s, the fault deleted_ring_segment 4 s
+   * - whole pytest
+     - 152 s wall (180 s user)
+     - ``/usr/bin/time .venv/bin/python -m pytest -q tests``: 306 passed and 1 listed miss. Bench settling took 67 s of it, most of which is the "rc" extraction of ``capstack_power`` in each ``signoff sim``. Two planted copies then moved to the schematics, which saves about 50 s.
+
+Estimate for the extracted converter
+------------------------------------
+
+Nothing of the converter is built yet, so this is the architecture's estimate (section 7), not a measurement of this project. It rests on a proxy of the power stage: 12 capacitor-stack arrays of 138 pF with 72 switch_n16 on one shared ground, extracted with "rc". The proxy took 10.7 minutes and 1.95 GB to extract, with 46,948 resistors, and 1 us with every gate toggling at 10 MHz took 123 s with KLU and 409 s with ngspice's default solver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 20 20
+
+   * - Runs
+     - Count
+     - Estimate each (CPU minutes)
+     - CPU minutes
+   * - steady, 0.6 us window from initial conditions
+     - 15
+     - 2
+     - 30
+   * - modes (converter and twin in one deck)
+     - 15
+     - 4
+     - 60
+   * - nonoverlap, one period, corners and 40 samples
+     - 55
+     - 0.7
+     - 39
+   * - quarter_width_switch and open_cap_finger_vout (steady)
+     - 30
+     - 2
+     - 60
+   * - short_dead_time (nonoverlap)
+     - 15
+     - 0.7
+     - 10
+   * - readout, 40 samples
+     - 40
+     - 0.25
+     - 10
+   * - primitive benches
+     - about 60
+     - 0.1
+     - 6
+   * - in all
+     - about 230
+     -
+     - about 215
+
+RC extraction of the converter, the twin and the two faulted copies that change the layout would take about 11 to 14 CPU minutes and 2 GB each, about 14 minutes of wall time side by side. With device generation, assembly and pytest, that puts CI at about 45 minutes on 8 cores against its 60 minute limit. The primitive benches already take more than the estimate's 6 CPU minutes, because bench settling alone takes 4 CPU minutes over 15 corners. The first extracted steady run will replace these figures (the design review table, case 21).

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the converter and the front end was reviewed before any design work, and a second review of the plan followed. The clock generator was then revised and had a review of its own. This table keeps each finding with the test or run that covers it in the project. Where that part is not built yet, the entry says so, and the part stands in ``signoff/pending``.
+The plan of the converter and the front end was reviewed before any design work, and a second review of the plan followed. The clock generator was then revised and had a review of its own, and the landed primitives were reviewed again by a second calculation or simulation of each figure. This table keeps each finding with the test or run that covers it in the project. Where that part is not built yet, the entry says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan of the converter and the front end was reviewed before any design work,
      - The compute budget of a whole sign-off run does not close.
      - high
      - Budgets per run, short windows from initial conditions, long MOS-capacitor devices and switches with few wide fingers.
-     - The switches' fingers are as wide as the converter's peak current allows in their met2, at most 5.35 um (``doc/switch.rst``, Current density): switch_n16 has 4 fingers of 4 um and switch_p34 8 of 4.25 um, twice the first release's count, so the converter's extracted power switches will hold twice as many devices. Their timing in the steady run is not measured yet. The times of each release are in ``doc/compute.rst``. The capacitor stack's extraction and transient are timed by ``make timing-capstack`` (``doc/capstack.rst``, Simulation cost). One flying capacitor extracted with "rc" took 42.5 s of CPU for 1 us with one pair of pfets under every unit. The stack now runs one pair of long pfets under each column of up to four rows, and takes 9.8 s (3.4 s with KLU), which is still 13 % (4.5 %) of the steady budget for a 0.6 us window. The converter's timing is not built yet.
+     - The switches' fingers are as wide as the converter's peak current allows in their met2, at most 5.35 um (the switch datasheet, section Current density). switch_n16 has 4 fingers of 4 um and switch_p34 8 of 4.25 um, twice the first release's count, so the converter's extracted power switches will hold twice as many devices. The capacitor stack runs one pair of long pfets under each column of up to four rows. ``make timing-capstack`` times its extraction and a 1 us transient, and the compute budget page gives those times with their share of the steady budget. The converter's timing is not built yet (case 21).
    * - 5
      - At VIN = 1.98 V the devices across VIN leave the models' 1.95 V range, and a fast line step can forward-bias S1's well.
      - high
@@ -46,7 +46,7 @@ The plan of the converter and the front end was reviewed before any design work,
      - At VIN = 1.62 V S2's weak drive pulls VOUT down to about 0.47 V at cold corners, below the front end's planned rail.
      - medium
      - Design the front end for 0.47 V to 0.66 V, and give the average model R_out over corner and VIN.
-     - S2's own figure is characterised by bench switch at 15 corners (``doc/switch.rst``), at VIN = 1.8 V only. The matched pairs are sized for the 0.47 V to 0.66 V rail (``doc/matched.rst``). Bench pair runs ``pair_n32`` with its gates at 0.47 V and ``pair_p192`` from 0.66 V at tt, 27 C, and the survey there shows that a pfet_01v8 finger of 4 um needs 0.75 V for 100 nA at ss, -40 C, even at L = 0.15 um. The front end and the model are not built yet.
+     - S2's own figure is characterised by bench switch at 15 corners (the switch datasheet), at VIN = 1.8 V only. The matched pairs are sized for the 0.47 V to 0.66 V rail (the pair and mirror datasheet). Bench pair runs ``pair_n32`` with its gates at 0.47 V and ``pair_p192`` from 0.66 V at tt, 27 C, and the survey there shows that a pfet_01v8 finger of 4 um needs 0.75 V for 100 nA at ss, -40 C, even at L = 0.15 um. The front end and the model are not built yet.
    * - 8
      - Leakage at 125 C (160 nA/um of pfet) was missing from the efficiency budget.
      - medium
@@ -118,3 +118,41 @@ Cases of the review of the revised clock generator
      - low
      - R_FSL takes the duty of the phase in which each switch conducts (0.6 and 0.4 with the revised phase source, less the dead times), and each width is sized by the square root of rho / D. A run with resistive switches and 450 pF of C_L gave 1.6 mV of ripple at 0.6 duty, 1.2 mV at 5/8 and 3.2 mV at 50 %, so 0.6 keeps most of the gain of 5/8.
      - Not built yet. The sizing code's test at one design point (``plan:check:sizing``) and row c of bench steady (``skitile:spec:c_ripple``) are pending.
+
+Cases of the review of the landed primitives
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - With switch_p34 extracted with "rc", bench switch read qg_p = 1.306e10 fC/um at every corner. The operating point left 4.4e-16 A of rounding in the gate source, and the bench's 1 F integrator with 1e12 Ohm to ground turned it into 1.3e10 before the swing.
+     - high
+     - The bench integrates each gate source's current over the swing alone (``.meas tran integ`` from 0.1 ns to 0.9 ns) and divides by the width.
+     - ``tests/test_switch_bench.py`` holds qg_n and qg_p on "rc" netlists within 1 % of "c" (they agree within 0.06 % at every corner, the switch datasheet). A copy of the deck with 1 fA drawn from each gate source turns the old measure into 6.25e10 fC/um, while the new one reads the clean figure.
+   * - 18
+     - The "rc" netlist counts the source and drain contact twice: Magic's licon resistors and the kit model's own resistance through its default nrd and nrs. ron_n at ss, 125 C reads 2724 Ohm um with "rc" against 2375 with "c".
+     - medium
+     - The sizing takes "rc" figures with the double count in, so the converter's margins are conservative. The switch datasheet gives "c", "rc" and "rc" without the model term at 15 corners. A converter row that misses by less than the double count alone is listed with a reason that starts with 'tool:'.
+     - ``tests/test_switch_bench.py``: "rc" less "c" of switch_n16 at tt_27 is 21.74 Ohm against 21.5 Ohm by hand (within 20 %), and the model term read from a copy of each "rc" netlist with nrd = nrs = 0 is 8.02 Ohm and 13.07 Ohm against 8.15 Ohm and 12.96 Ohm by hand (within 10 %).
+   * - 19
+     - The capacitor stack's tau row assumed that 0.1 % settling takes 6.9 time constants. From an ideal step the array took 8.1, so the row's 4.7 ns would allow about 38 ns of settling in a 32.5 ns phase.
+     - low
+     - Row ``capstack_settling`` measures the 0.1 % settling of the array's charge through switch_n16 directly, at most 32.5 ns. The tau row stays as a bound on the array's own resistance, with its reason corrected.
+     - Bench settling at 15 corners. The row misses at every corner (78 ns to 145 ns), because switch_n16's own resistance sets the time, and stands on ``signoff/pending`` (the capacitor stack datasheet, section Settling). The array alone settles in 15.3 ns to 16.5 ns. ``tests/test_settling_bench.py`` compares both with a single RC at tt, 27 C.
+   * - 20
+     - ``capstack_matched_top`` reads exactly 0 % for the cell alone, because TOP's met3 sheet lies inside the BOT frame. A route of TOP out of the frame in a parent adds capacitance that the row cannot see.
+     - low
+     - The capacitor stack datasheet states the limit. The front end's bench reads TOP's parasitic in place.
+     - ``tests/test_capstack_bench.py`` plants 1 fF from TOP to SUB and reads it back (0.030 % on the schematic). The extracted array reads 0.028 % with the same plant. The front end's bench is not built yet (``plan:bench:readout_top_parasitic``).
+   * - 21
+     - The plan budgeted one steady run at 0.75 CPU minutes. A proxy of the power stage (12 arrays of 138 pF and 72 switch_n16 on one ground, "rc") took 123 s for 1 us with KLU, 409 s with the default solver, and 10.7 minutes and 1.95 GB to extract.
+     - high
+     - The architecture, section 7, budgets from the proxy: KLU, a 0.6 us window from predicted node voltages, every row of a corner from one steady run, arrays with few terminals on their bottom node, faulted copies extracted side by side. Nothing is dropped, and the converter stays on "rc".
+     - Not built yet. The timing of the first extracted steady run covers it, and needs the converter cell and the bench steady (``plan:cell:converter_cell``, ``plan:bench:steady``). The compute budget page gives the architecture's revised estimate as an estimate.

@@ -1,21 +1,22 @@
-"""Matched rows: the common-centroid pair and the mirror"""
+"""Common-centroid pair and mirror"""
 
 import dataclasses
 
 import klayout.db as db
 
-from . import cells, geometry, kit, magic, ring, switch
+from . import cells, geometry, kit, magic, ring
+from .stripes import fingers, via_column
 
-ZONE_GAP = 300  # between the three met2 plates over the row
-CLEARANCE = 300  # from the row's drawn extent to the ring's tap
+ZONE_GAP = 300  # space the three met2 plates
+CLEARANCE = 300  # row to ring tap
 RAIL_HEIGHT = kit.VIA1_SIZE + 2 * kit.VIA1_ENCLOSURE
-LINK_OVERLAP = 100  # met1 of a dummy's gate link down over its outer stripe
+LINK_OVERLAP = 100  # lap a dummy's gate link onto its stripe
 TAB_WIDTH = 300
 
 
 @dataclasses.dataclass(frozen=True)
 class Role:
-    """What a unit's gate and drain join: the net, and the side of the row that takes it."""
+    """Nets and row sides of a unit's gate and drain"""
 
     gate: str
     gate_side: str
@@ -31,7 +32,7 @@ def roles(spec):
 
 @dataclasses.dataclass
 class Drawing:
-    """A generated device cell, with its diffusion centre, source and drain stripes and gate pads."""
+    """A generated device with its stripes and gate pads"""
 
     cell: db.Cell
     centre: db.Point
@@ -42,12 +43,12 @@ class Drawing:
 def read_device(layout, gds):
     cell = geometry.read_cell(layout, gds)
     centre = geometry.region(layout, cell, kit.DIFF).bbox().center()
-    stripes, pads = switch.fingers(cell, layout)
+    stripes, pads = fingers(cell, layout)
     return Drawing(cell, centre, stripes, pads)
 
 
 def place(top, drawing, x, mirrored):
-    """Place a device with its diffusion centred on (x, 0), mirrored about the row's axis if asked."""
+    """Centre a device's diffusion on (x, 0)"""
     centre = drawing.centre
     if mirrored:
         trans = db.Trans(db.Trans.M0, x - centre.x, centre.y)
@@ -58,13 +59,15 @@ def place(top, drawing, x, mirrored):
 
 
 def zones(low, high):
-    """The top, middle and bottom thirds of the stripes, each less half the plate gap at its inner edges."""
+    """Split the stripes into thirds, less the plate gaps"""
     third = (high - low) / 3
     found = {
         "top": (kit.snap(low + 2 * third + ZONE_GAP / 2), high),
         "middle": (kit.snap(low + third + ZONE_GAP / 2), kit.snap(low + 2 * third - ZONE_GAP / 2)),
         "bottom": (low, kit.snap(low + third - ZONE_GAP / 2)),
     }
+
+    # leave room for a via1 in each
     least = kit.VIA1_SIZE + 2 * kit.VIA1_END
     for name, (bottom, top) in found.items():
         if top - bottom < least:
@@ -73,7 +76,7 @@ def zones(low, high):
 
 
 def close_npc(layout, top):
-    """Fill the gaps between nitride cuts of neighbouring units that are narrower than the kit's spacing."""
+    """Fill NPC gaps between neighbouring units that are narrower than the kit's spacing"""
     shapes = sorted((polygon.bbox() for polygon in geometry.region(layout, top, kit.NPC).merged().each()),
                     key=lambda shape: (shape.bottom, shape.left))
     for one, other in zip(shapes, shapes[1:]):
@@ -86,8 +89,12 @@ def build(spec, layout=None):
     layout = layout or db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(spec.name)
+
+    # generate a unit and a dummy
     unit = read_device(layout, magic.generate(spec.kind, w=spec.width, l=spec.length, nf=2, guard=0, topc=1, botc=0))
     dummy = read_device(layout, magic.generate(spec.kind, w=spec.width, l=spec.length, nf=1, guard=0, topc=1, botc=1))
+
+    # check the stripes line up
     if len(unit.stripes) != 3 or len(dummy.stripes) != 2:
         raise ValueError(f"{spec.name}: a unit needs 3 stripes and a dummy 2, not {len(unit.stripes)} and {len(dummy.stripes)}")
     pitch = unit.stripes[1].center().x - unit.stripes[0].center().x
@@ -99,7 +106,7 @@ def build(spec, layout=None):
     third = zones(low, high)
     role = roles(spec)
 
-    # units, then a dummy at each end
+    # place the units and end dummies
     stripes = []  # (x, net, zone)
     pads = {"top": [], "bottom": []}
     for index, label in enumerate(spec.pattern):
@@ -113,20 +120,22 @@ def build(spec, layout=None):
     dummy_pads = [place(top, dummy, x, False) for x in ends]
     outer = (ends[0] - reach, ends[1] + reach)
     stripes += [(x, "S", "middle") for x in outer]
+
+    # fill the narrow NPC gaps
     close_npc(layout, top)
 
-    # vias from each stripe to its plate
+    # join each stripe to its plate
     half = unit.stripes[0].width() // 2
     for x, _, zone in stripes:
-        switch.via_column(layout, top, db.Box(x - half, low, x + half, high), *third[zone])
+        via_column(layout, top, db.Box(x - half, low, x + half, high), *third[zone])
 
-    # three met2 plates over the row, each as long as the row
+    # draw three met2 plates
     margin = kit.VIA1_SIZE // 2 + kit.VIA1_ENCLOSURE + kit.VIA1_END
     left = min(x for x, _, _ in stripes) - margin
     right = max(x for x, _, _ in stripes) + margin
     plates = {zone: geometry.box(layout, top, kit.MET2, left, bottom, right, upper) for zone, (bottom, upper) in third.items()}
 
-    # gate rails over the pad rows, as long as the unit row
+    # draw the gate rails
     every = [pad for side in pads.values() for pad in side]
     rail_left, rail_right = min(pad.left for pad in every), max(pad.right for pad in every)
     rails = {}
@@ -141,7 +150,7 @@ def build(spec, layout=None):
             bottom = min(min(pad.bottom for pad in found), upper - RAIL_HEIGHT)
         rails[side] = geometry.box(layout, top, kit.MET1, rail_left, bottom, rail_right, upper)
 
-    # dummy gates onto their outer stripes, which are on S
+    # tie the dummy gates to S
     for x, found in zip(outer, dummy_pads):
         for pad in found:
             inner = pad.right if x < pad.left else pad.left
@@ -151,7 +160,7 @@ def build(spec, layout=None):
             else:
                 geometry.box(layout, top, kit.MET1, x - half, pad.bottom, x + half, low + LINK_OVERLAP)
 
-    # the mirror's diode: the reference drains' plate up over the gate rail in the middle of the row
+    # diode-connect the mirror's reference
     if isinstance(spec, cells.Mirror):
         middle = last // 2
         via_y = rails["top"].center().y
@@ -159,10 +168,10 @@ def build(spec, layout=None):
                      via_y + kit.VIA1_SIZE // 2 + kit.VIA1_END)
         geometry.square(layout, top, kit.VIA1, middle, via_y, kit.VIA1_SIZE)
 
-    # guard ring tied to B
+    # tie the guard ring to B
     guard = ring.around(layout, top, CLEARANCE, spec.ring, "B")
 
-    # ports
+    # label the ports
     nets = {"middle": "S"} | {one.drain_side: one.drain for one in role.values()}
     for zone, plate in plates.items():
         geometry.label(layout, top, kit.MET2, nets[zone], plate.center().x, plate.center().y)

@@ -44,10 +44,11 @@ def check_ring_kind(kind, layout, top):
         assert well.is_empty()
 
 
-def signoff_sim(bench, corner="tt_27", config="signoff/skitile.toml", schematic=False, defines=None, out=None):
+def signoff_sim(bench, corner="tt_27", config="signoff/skitile.toml", schematic=False, defines=None, out=None, missed=()):
     """The output of signoff sim for one bench, on the extracted cells or the schematics; any failure to run fails the test.
 
-    defines sets entries of the config's [vars], and out is the folder of its runs (signoff's default when None).
+    defines sets entries of the config's [vars], and out is the folder of its runs (signoff's default when None). missed
+    names rows on signoff/pending that may miss; any other failure still fails the test.
     """
     command = ["signoff", "sim", str(config), bench, "--corner", corner]
     if schematic:
@@ -65,10 +66,20 @@ def signoff_sim(bench, corner="tt_27", config="signoff/skitile.toml", schematic=
     except subprocess.TimeoutExpired:
         pytest.fail(f"{' '.join(command)} took over {MINUTES} minutes")
     print(f"bench {bench} done in {time.monotonic() - start:.1f} s")
-    if done.returncode:
+    if done.returncode and not only_listed_misses(done.stdout, missed):
         tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-12:])
         pytest.fail(f"{' '.join(command)} exited {done.returncode}:\n{tail}")
     return done.stdout
+
+
+def only_listed_misses(output, missed):
+    """Whether every row that signoff sim judged was met, or missed and among the listed misses, with one missed at least."""
+    rows = re.findall(r"^row (\w+), ([\w ]+):", output, re.MULTILINE)
+    misses = [name for name, verdict in rows if verdict != "met"]
+    for name, verdict in rows:
+        if verdict != "met":
+            print(f"row {name}: {verdict}{' (listed miss)' if verdict == 'missed' and name in missed else ''}")
+    return bool(misses) and all(verdict in ("met", "missed") for _, verdict in rows) and set(misses) <= set(missed)
 
 
 def result_figures(output, header, expected=()):

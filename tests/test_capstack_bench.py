@@ -2,7 +2,11 @@
 
 import pytest
 
+from skitile import ROOT
 from tests.support import result_figures, signoff_sim
+
+# a config whose bench "copy" runs the deck that its variable deck names
+COPY_CONFIG = "tests/cases/bench_copy.toml"
 
 # A factor of 2 either way lies outside 25 %.
 TOLERANCE = 0.25
@@ -105,3 +109,18 @@ def test_tolerance_catches_a_factor_of_two(typical):
     for wrong in (2 * HAND["c_low_pf"], HAND["c_low_pf"] / 2):
         print(f"c_low_pf = {measured:.4g} against a wrong hand value of {wrong:.4g}")
         assert measured != pytest.approx(wrong, rel=TOLERANCE)
+
+
+def test_planted_top_capacitance_reads_back(tmp_path):
+    # TOP of the matched array reads 0 % alone, so a planted 1 fF to SUB shows that the measure still works.
+    deck = (ROOT / "benches" / "capstack.sp").read_text()
+    line = "xmt top_mt bot_mt sub_mt capstack_matched\n"
+    assert line in deck, f"benches/capstack.sp has no line '{line.strip()}'"
+    copy = tmp_path / "capstack_planted.sp"
+    copy.write_text(deck.replace(line, line + "cplanted top_mt sub_mt 1f\n"))
+    print(f"running {copy.name} with 1 fF from TOP to SUB of the matched array on the schematics at tt, 27 C")
+    output = signoff_sim("copy", config=COPY_CONFIG, schematic=True, defines={"deck": copy}, out=tmp_path / "signoff")
+    found = result_figures(output, "copy tt_27:", ["matched_top_pct", "c_matched_pf"])
+    expected = 100 * 1e-3 / found["c_matched_pf"]
+    print(f"matched_top_pct = {found['matched_top_pct']:.4g}, {expected:.4g} expected from 1 fF over {found['c_matched_pf']:.4g} pF")
+    assert found["matched_top_pct"] == pytest.approx(expected, rel=0.1)

@@ -6,26 +6,26 @@ Every device is drawn by the kit's own Magic generators from a Tcl script that s
 
 ## Cells
 
-| Cell | Device | Size | Ports | Ring |
-|---|---|---|---|---|
-| switch_n16 | nfet_01v8, 4 fingers of 4 um, L = 0.15 um | 16 um | D G S B | p+ tap ring in the substrate, on B |
-| switch_p34 | pfet_01v8, 8 fingers of 4.25 um, L = 0.15 um | 34 um | D G S B | n+ tap ring in the n-well, on B |
-| switch_n10 | nfet_01v8, 2 fingers of 5 um, L = 0.15 um | 10 um | D G S B | p+ tap ring in the substrate, on B |
-| switch_p39 | pfet_01v8, 10 fingers of 3.9 um, L = 0.15 um | 39 um | D G S B | n+ tap ring in the n-well, on B |
-| capstack_power | 4 x 4 cap_mim_m3_1 of 30 um over 8 pfet_01v8 MOS capacitors (W = 123 um, L = 14.42 um) | 138 pF at 0.6 V | TOP BOT SUB | n+ ring of the n-well on BOT, p+ ring on SUB |
-| capstack_matched | 4 x 4 cap_mim_m3_1 of 10 um in a ring of 20 dummies on BOT, over the n-well | 3.56 pF | TOP BOT SUB | n+ ring of the n-well on BOT, p+ ring on SUB |
-| pair_n32 | two nfet_01v8 of 8 fingers of 4 um, L = 1 um, in ABBAABBA with end dummies | 32 um each | D1 D2 G1 G2 S B | p+ tap ring in the substrate, on B |
-| pair_p192 | two pfet_01v8 of 24 fingers of 8 um, L = 0.3 um, in ABBA six times with end dummies | 192 um each | D1 D2 G1 G2 S B | n+ tap ring in the n-well, on B |
-| mirror_n4 | nfet_01v8 1:4 mirror, 2 and 8 fingers of 2 um, L = 4 um, in OOROO with end dummies | 4 uA from 1 uA | IN OUT S B | p+ tap ring in the substrate, on B |
-| mirror_p4 | pfet_01v8 1:4 mirror, 2 and 8 fingers of 2 um, L = 2 um, in OOROO with end dummies | 4 uA from 1 uA | IN OUT S B | n+ tap ring in the n-well, on B |
+| Cell | Device | Size | Ports | Ring | Use |
+|---|---|---|---|---|---|
+| switch_n16 | nfet_01v8, 4 fingers of 4 um, L = 0.15 um | 16 um | D G S B | p+ tap ring in the substrate, on B | the size of the converter's S3, S6 and S8, whose source sits at VOUT |
+| switch_p34 | pfet_01v8, 8 fingers of 4.25 um, L = 0.15 um | 34 um | D G S B | n+ tap ring in the n-well, on B | S2, the weakest switch, because its gate drive is only 2VIN/3 |
+| switch_n10 | nfet_01v8, 2 fingers of 5 um, L = 0.15 um | 10 um | D G S B | p+ tap ring in the substrate, on B | shows the converter's smallest nfet size (S7) |
+| switch_p39 | pfet_01v8, 10 fingers of 3.9 um, L = 0.15 um | 39 um | D G S B | n+ tap ring in the n-well, on B | shows the converter's largest pfet size (S2) |
+| capstack_power | 4 x 4 cap_mim_m3_1 of 30 um over 8 pfet_01v8 MOS capacitors (W = 123 um, L = 14.42 um) | 138 pF at 0.6 V | TOP BOT SUB | n+ ring of the n-well on BOT, p+ ring on SUB | one flying capacitor (C1 or C2) of a converter cell. C_L is to be built from arrays of about this size. |
+| capstack_matched | 4 x 4 cap_mim_m3_1 of 10 um in a ring of 20 dummies on BOT, over the n-well | 3.56 pF | TOP BOT SUB | n+ ring of the n-well on BOT, p+ ring on SUB | MiM array with dummies for the front end's matched capacitors |
+| pair_n32 | two nfet_01v8 of 8 fingers of 4 um, L = 1 um, in ABBAABBA with end dummies | 32 um each | D1 D2 G1 G2 S B | p+ tap ring in the substrate, on B | input pair of the front end's amplifier at the rail's low end of 0.47 V |
+| pair_p192 | two pfet_01v8 of 24 fingers of 8 um, L = 0.3 um, in ABBA six times with end dummies | 192 um each | D1 D2 G1 G2 S B | n+ tap ring in the n-well, on B | input pair of the front end's amplifier, which suits only the rail's 0.66 V end |
+| mirror_n4 | nfet_01v8 1:4 mirror, 2 and 8 fingers of 2 um, L = 4 um, in OOROO with end dummies | 4 uA from 1 uA | IN OUT S B | p+ tap ring in the substrate, on B | 1:4 bias mirror, such as the one through which the phase source's ring takes its starving current |
+| mirror_p4 | pfet_01v8 1:4 mirror, 2 and 8 fingers of 2 um, L = 2 um, in OOROO with end dummies | 4 uA from 1 uA | IN OUT S B | n+ tap ring in the n-well, on B | 1:4 bias mirror, like mirror_n4 |
 
-A switch has shared source and drain diffusions, and its current leaves every stripe along the stripe's whole length: each drain stripe through via1 into a met2 tine that runs up to the D bus, each source stripe through stacks of mcon, via1 and via2 into a met3 tine that runs down to the S bus. The gate contacts at both ends of the fingers are joined by met1 straps and a bar. `Switch.sized` splits a total width into the fewest fingers that keep the converter's peak current within the design density; switch_n10 and switch_p39 show the converter's smallest nfet and largest pfet sizes, and are checked by drc, lvs and pex like the others. Ports are labelled on metal in the top cell. The characterisation is in [doc/switch.rst](doc/switch.rst).
+A switch has shared source and drain diffusions, and its current leaves every stripe along the stripe's whole length. Each drain stripe feeds a met2 tine through via1, and the tine runs up to the D bus. Each source stripe feeds a met3 tine through stacks of mcon, via1 and via2, and the tine runs down to the S bus. The gate contacts at both ends of the fingers are joined by met1 straps and a bar. `Switch.sized` splits a total width into the fewest fingers that keep the converter's peak current within the design density. switch_n10 and switch_p39 are checked by drc, lvs and pex like the others, and no bench measures them. Ports are labelled on metal in the top cell. The design, figures and limits are in [Switch cells](doc/switch.rst).
 
-A capacitor stack puts MiM units over pfet MOS capacitors in accumulation, with the gates on TOP and the n-well on BOT, so TOP must stay above BOT. Its structure, options and figures are in [doc/capstack.rst](doc/capstack.rst).
+A capacitor stack puts MiM units over pfet MOS capacitors in accumulation, with the gates on TOP and the n-well on BOT, so TOP must stay above BOT. Its structure, options and figures are in [Capacitor stack](doc/capstack.rst).
 
-The common-centroid pair and the mirror are one row of two-finger units with a dummy finger at each end. Three met2 plates run along the row, one for each drain net and one for S, and the gate contacts of each device are joined by a met1 rail. The pair's second device is the first one mirrored about the row, so both have wiring of the same length on the same layers. Their offset and ratio figures are in [doc/matched.rst](doc/matched.rst).
+The common-centroid pair and the mirror are one row of two-finger units with a dummy finger at each end. Three met2 plates run along the row, one for each drain net and one for S, and the gate contacts of each device are joined by a met1 rail. The pair's second device is the first one mirrored about the row, so both have wiring of the same length on the same layers. Their offset and ratio figures are in [Common-centroid pair and mirror](doc/matched.rst).
 
-The converter is not built yet; `signoff/pending` lists its parts.
+The converter is not built yet, and `signoff/pending` lists its parts.
 
 ## Building and testing
 
@@ -36,7 +36,13 @@ You need the machine's EDA tools on PATH (Magic, Netgen, KLayout, ngspice), `PDK
 | `make` | creates the Python environment in .venv, draws every device with Magic, assembles every cell with klayout.db and renders every netlist into build/ |
 | `make test` | runs pytest and then `signoff run signoff/skitile.toml`, and fails when either fails |
 
-The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `make check-rings` runs the guard-ring check on every built cell that declares a ring, `make timing-capstack` times the extraction and a 1 us transient of `capstack_power`, `make survey-matched` runs the survey of single devices behind the pair and mirror sizes, and `make clock-ring-stopped` runs the clock ring study of [doc/studies/clock_ring_stopped.rst](doc/studies/clock_ring_stopped.rst). Each study takes the kit's models from `PDK_ROOT`.
+The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `make check-rings` runs the guard-ring check on every built cell that declares a ring, `make timing-capstack` times the extraction and a 1 us transient of `capstack_power`, `make survey-matched` runs the survey of single devices behind the pair and mirror sizes, and `make clock-ring-stopped` runs the study [Clock ring stopped state](doc/studies/clock_ring_stopped.rst). Each study takes the kit's models from `PDK_ROOT`.
+
+You can run one bench on its own with `signoff sim`, for example
+
+    signoff sim signoff/skitile.toml switch --corner tt_27
+
+which runs bench switch on the extracted cells at tt, 27 C (add `--schematic` for the schematics). It leaves spec/table.md and spec/values.csv in its output folder under build/signoff/. Each datasheet says how to run its own bench.
 
 The Python packages (numpy, scipy, spicelib, jinja2, pytest and klayout) come from PyPI, pinned in requirements.txt. `.ci/run` installs the Debian packages that the build uses and then calls `make test`.
 
@@ -49,4 +55,4 @@ The Python packages (numpy, scipy, spicelib, jinja2, pytest and klayout) come fr
 | benches/ | ngspice decks that signoff runs; studies/ holds decks that the make targets of the studies run |
 | signoff/ | skitile.toml, the locked limits, and the pending list |
 | tests/ | pytest tests; cases/ for inputs that the project writes, faults/ for planted patches |
-| doc/ | datasheets and the design review table |
+| doc/ | the datasheets, the compute budget page, the design review table and the studies |
