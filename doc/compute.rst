@@ -156,8 +156,11 @@ The repairs add bench settling, which runs two extracted ``capstack_power`` arra
      - 60.1 s wall (4 min 52 s user)
      - ``signoff run signoff/skitile.toml -j 8``; spec 55 s, pex 24 s, drc 13 s, lvs 7 s, the fault deleted_ring_segment 4 s
    * - whole pytest
-     - 152 s wall (180 s user)
-     - ``/usr/bin/time .venv/bin/python -m pytest -q tests``: 306 passed and 1 listed miss. Bench settling took 67 s of it, most of which is the "rc" extraction of ``capstack_power`` in each ``signoff sim``. Two planted copies then moved to the schematics, which saves about 50 s.
+     - 101.6 s wall
+     - in the clean-clone CI run below: 306 passed and 1 listed miss. The run of bench settling on the extracted arrays takes about 40 s of it, of which about 25 s is the "rc" extraction of ``capstack_power`` that every ``signoff sim`` of the arrays makes again.
+   * - ``bash .ci/run`` on a fresh clone
+     - 3 min 18 s wall (8 min 16 s user)
+     - with an empty HOME and CI=true, at commit cb0c209, in a clone without the shared folder beside it (so the lock check was N/A); pytest took 102 s of it, and ``signoff run`` ended SIGNOFF OPEN with spec 63 s and pex 28 s
 
 Estimate for the extracted converter
 ------------------------------------
