@@ -199,7 +199,7 @@ You can run the bench on the extracted arrays at one corner with::
 
     signoff sim signoff/skitile.toml capstack --corner tt_27
 
-Bench ``settling`` runs the same way (``signoff sim signoff/skitile.toml settling --corner tt_27``), and takes about 16 s of CPU a corner. Leave out ``--corner`` to run every corner of ``signoff/skitile.limits.toml``. The command prints each corner's figures and the worst of each row, and leaves ``spec/table.md`` and ``spec/values.csv`` in its output folder under ``build/signoff/`` (or the folder that ``--out`` names). The compute budget page gives its run time.
+Bench ``settling`` runs the same way (``signoff sim signoff/skitile.toml settling --corner tt_27``). Leave out ``--corner`` to run every corner of ``signoff/skitile.limits.toml``. The command prints each corner's figures and the worst of each row, and leaves ``spec/table.md`` and ``spec/values.csv`` in its output folder under ``build/signoff/`` (or the folder that ``--out`` names). The compute budget page gives their run times.
 
 Known limits
 ------------
