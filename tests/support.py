@@ -13,6 +13,9 @@ from skitile import ROOT, kit
 
 MINUTES = 15
 
+# a config whose bench "copy" runs the deck that its variable deck names
+COPY_CONFIG = "tests/cases/bench_copy.toml"
+
 
 def read_top(path, name):
     layout = db.Layout()

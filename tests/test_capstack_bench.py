@@ -3,10 +3,7 @@
 import pytest
 
 from skitile import ROOT
-from tests.support import result_figures, signoff_sim
-
-# a config whose bench "copy" runs the deck that its variable deck names
-COPY_CONFIG = "tests/cases/bench_copy.toml"
+from tests.support import COPY_CONFIG, result_figures, signoff_sim
 
 # A factor of 2 either way lies outside 25 %.
 TOLERANCE = 0.25

@@ -6,12 +6,9 @@ import math
 import pytest
 
 from skitile import ROOT, cells, spice
-from tests.support import result_figures, signoff_sim
+from tests.support import COPY_CONFIG, result_figures, signoff_sim
 
 RUNS = ROOT / "build" / "signoff"
-
-# a config whose bench "copy" runs the deck that its variable deck names
-COPY_CONFIG = "tests/cases/bench_copy.toml"
 
 # threshold matching constants of the kit, in mV um, for one device
 MATCHING_MV_UM = {"nfet_01v8": 3.356, "pfet_01v8": 5.856}

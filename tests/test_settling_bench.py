@@ -5,12 +5,9 @@ import math
 import pytest
 
 from skitile import ROOT, cells
-from tests.support import only_listed_misses, result_figures, signoff_sim
+from tests.support import COPY_CONFIG, only_listed_misses, result_figures, signoff_sim
 
 DECK = ROOT / "benches" / "settling.sp"
-
-# a config whose bench "copy" runs the deck that its variable deck names
-COPY_CONFIG = "tests/cases/bench_copy.toml"
 
 # tt, 27 C figures of the switch and capacitor stack datasheets
 SWITCH_OHM = 1731.9 / cells.CELLS["switch_n16"].total_width

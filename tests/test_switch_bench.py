@@ -6,12 +6,9 @@ import subprocess
 import pytest
 
 from skitile import ROOT, cells
-from tests.support import result_figures, signoff_sim
+from tests.support import COPY_CONFIG, result_figures, signoff_sim
 
 DECK = ROOT / "benches" / "switch.sp"
-
-# a config whose bench "copy" runs the deck that its variable deck names
-COPY_CONFIG = "tests/cases/bench_copy.toml"
 
 # a config that runs bench switch on the netlists in the folder that its variable netlists names
 NETLISTS_CONFIG = "tests/cases/switch_netlists.toml"
