@@ -6,9 +6,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all build test pytest signoff check-rings timing-capstack survey-matched clock-ring-stopped clean
+.PHONY: all build test pytest signoff characterise sizing check-rings timing-capstack survey-matched clock-ring-stopped clean
 
-all: build
+all: build sizing
 
 # A fault's copy of the project shares this environment, so it is made once and never remade by a newer timestamp.
 $(VENV)/ready:
@@ -19,9 +19,10 @@ $(VENV)/ready:
 build: $(VENV)/ready
 	$(PYTHON) -m skitile.build
 
-# run both, and fail when either fails
+# check the design point, run pytest and signoff, and fail when any fails
 test: build
 	status=0; \
+	$(PYTHON) -m skitile.sizing --check || status=1; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(SIGNOFF) run signoff/skitile.toml || status=1; \
 	exit $$status
@@ -31,6 +32,14 @@ pytest: build
 
 signoff: build
 	$(SIGNOFF) run signoff/skitile.toml
+
+# remake the switch and capacitor tables of skitile/data from the extracted cells, about 2 minutes on 8 cores
+characterise: build
+	$(PYTHON) -m skitile.characterise
+
+# pick the converter's design point from those tables, write skitile/data/design_point.toml and print the summary
+sizing: $(VENV)/ready
+	$(PYTHON) -m skitile.sizing
 
 check-rings: build
 	$(PYTHON) -m skitile.ringcheck

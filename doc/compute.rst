@@ -162,6 +162,25 @@ The repairs add bench settling, which runs two extracted ``capstack_power`` arra
      - 3 min 18 s wall (8 min 16 s user)
      - with an empty HOME and CI=true, at commit cb0c209, in a clone without the shared folder beside it (so the lock check was N/A); pytest took 102 s of it, and ``signoff run`` ended SIGNOFF OPEN with spec 63 s and pex 28 s
 
+Converter sizing
+----------------
+
+The runs below were made on 2026-12-21 on all eight cores, with the cells built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - What
+     - Time
+     - Run
+   * - ``make characterise``
+     - 40.9 s wall (108.6 s user)
+     - ``/usr/bin/time make characterise``; bench switch_table with "rc" 9 s and with "c" 5 s (45 runs each), bench capstack 26 s at 17 corners, most of it the "rc" extraction of ``capstack_power``. Both tables came out byte-identical to the committed ones.
+   * - ``python -m skitile.sizing --check``
+     - 0.75 s wall
+     - the search over 156585 designs and the summary; ``make test`` runs it before pytest
+
 Estimate for the extracted converter
 ------------------------------------
 

@@ -1,0 +1,274 @@
+"""Converter sizing"""
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from skitile import sizing
+from skitile.characterise import CAPSTACK_TABLE, CROSSINGS, SWITCH_TABLE
+
+# the hand calculation of the sizing datasheet at tt_27, 1.8 V and the nominal clock
+HAND = {"r_ssl": 50.37, "r_fsl": 48.92, "r_cap": 2.824, "vout": 0.5639, "efficiency": 0.7196}
+TOLERANCE = 0.005
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return sizing.load_tables()
+
+
+@pytest.fixture(scope="module")
+def point():
+    return sizing.read_point()
+
+
+def within(value, reference, tolerance=TOLERANCE):
+    return abs(value / reference - 1) <= tolerance
+
+
+def by_hand(point, tables, corner, frequency):
+    """R_SSL, R_FSL, R_cap, VOUT and the input power terms in the plan's own form, written out apart from the package."""
+    switch = tables.switch(corner)
+    capstack = tables.capstack[corner]
+    widths = point.widths
+    c1 = point.fly_units * capstack["c_low_pf"] / 16 * 1e-12
+    c2 = point.fly_units * capstack["c_high_pf"] / 16 * 1e-12
+    flying = 4 * (c1 + c2)
+    phase1 = 0.6 - 0.4e-9 * frequency
+    phase2 = 0.4 - 0.4e-9 * frequency
+
+    # the plan's R_SSL = 4 / (9 C_fly f), with C_fly all the flying capacitance
+    r_ssl = 4 / (9 * flying * frequency)
+    conducting1 = (switch["ron_p1_ohm_um"] / widths["S1"] + switch["ron_n3_ohm_um"] / widths["S3"]
+                   + switch["ron_n3_ohm_um"] / widths["S6"] + switch["ron_n0_ohm_um"] / widths["S7"])
+    conducting2 = (switch["ron_p2_ohm_um"] / widths["S2"] + switch["ron_n0_ohm_um"] / widths["S4"]
+                   + switch["ron_n3_ohm_um"] / widths["S8"])
+    r_fsl = (conducting1 / phase1 + conducting2 / phase2) / 9 / 4
+    esr = capstack["esr_ohm"] * 16 / point.fly_units
+    r_cap = 2 * esr * (1 / phase1 + 1 / phase2) / 9 / 4
+    vout = 0.6 - math.sqrt(r_ssl ** 2 + (r_fsl + r_cap) ** 2) * 0.5e-3
+
+    # input power, term by term
+    n_width = widths["S3"] + widths["S4"] + widths["S6"] + widths["S7"] + widths["S8"]
+    p_width = widths["S1"] + widths["S2"]
+    alpha = (capstack["alpha_bot_pct"] + capstack["alpha_top_pct"]) / 100
+    terms = {
+        "transferred": 1.8 * 0.5e-3 / 3,
+        "bottom": alpha * flying * 0.6 ** 2 * frequency,
+        "gate": 1.5 * 4 * (n_width * switch["qg_n_fc_um"] + p_width * switch["qg_p_fc_um"]) * 1e-15 * 1.8 * frequency,
+        "clock": 22e-6,
+    }
+    off = (0.6 * switch["leak_p_third_pa_um"] * widths["S1"] * (1 - phase1)
+           + 1.2 * switch["leak_p_two_thirds_pa_um"] * widths["S2"] * (1 - phase2)
+           + 0.6 * switch["leak_n_third_pa_um"] * (widths["S3"] + widths["S6"] + widths["S7"]) * (1 - phase1)
+           + 0.6 * switch["leak_n_third_pa_um"] * (widths["S4"] + widths["S8"]) * (1 - phase2)
+           + 1.2 * switch["leak_n_two_thirds_pa_um"] * widths["S5"] * 0.4)
+    drivers = 1.8 * (n_width + p_width + widths["S5"]) * 0.5 / 4 * (switch["leak_n_full_pa_um"] + switch["leak_p_full_pa_um"])
+    terms["leakage"] = 4 * (off + drivers) * 1e-12
+    return {"r_ssl": r_ssl, "r_fsl": r_fsl, "r_cap": r_cap, "vout": vout, "conducting": conducting1 + conducting2, **terms,
+            "efficiency": vout * 0.5e-3 / sum(terms.values())}
+
+
+def test_hand_calculation_at_tt_27(tables, point):
+    figures = sizing.evaluate(point, tables, names=["tt_27"])["nominal"]
+    hand = by_hand(point, tables, "tt_27", point.frequency)
+    for name in ("r_ssl", "r_fsl", "r_cap", "vout"):
+        code = float(figures[name][0])
+        print(f"{name}: code {code:.5g}, written out {hand[name]:.5g}, datasheet {HAND[name]:.5g}")
+        assert within(code, hand[name]), name
+        assert within(code, HAND[name]), f"{name} moved from the datasheet's hand calculation"
+
+    # show that the tolerance catches 2/9 for 4/9, one cell for four, a duty left out and the 50 % form
+    wrong = {"R_SSL with 2/9": (figures["r_ssl"], hand["r_ssl"] / 2),
+             "R_FSL of one cell": (figures["r_fsl"], 4 * hand["r_fsl"]),
+             "R_FSL without duty": (figures["r_fsl"], hand["conducting"] / 9 / 4),
+             "R_FSL at 50 % duty": (figures["r_fsl"], 2 * hand["conducting"] / 9 / 4)}
+    for label, (code, reference) in wrong.items():
+        print(f"{label} would read {reference:.4g} Ohm against {float(code[0]):.4g} Ohm")
+        assert not within(float(code[0]), reference), label
+
+
+def test_efficiency_by_hand_at_ff_125(tables, point):
+    # at the fastest clock, where leakage is largest
+    fastest = point.frequency * 1.2
+    figures = sizing.evaluate(point, tables, names=["ff_125"])["fastest"]
+    hand = by_hand(point, tables, "ff_125", fastest)
+    for term in ("transferred", "bottom", "gate", "leakage", "clock"):
+        code = float(np.ravel(figures[term])[0])
+        print(f"{term}: code {1e6 * code:.2f} uW, by hand {1e6 * hand[term]:.2f} uW")
+        assert within(code, hand[term], 0.01), term
+    points = 100 * abs(float(figures["efficiency"][0]) - hand["efficiency"])
+    print(f"efficiency: code {100 * float(figures['efficiency'][0]):.2f} %, by hand {100 * hand['efficiency']:.2f} %")
+    assert points <= 0.5
+    assert hand["leakage"] > 10e-6, "the ff_125 check should carry the leakage that it is meant to check"
+
+
+def test_each_target_just_past():
+    corners = 2
+    good = {"vout": np.full((1, corners), 0.5551), "ripple": np.full((1, corners), 19.99e-3),
+            "efficiency": np.full((1, corners), 0.5801), "area": np.array([269999.0])}
+    past = {"vout": 0.5549, "ripple": 20.01e-3, "efficiency": 0.5799, "area": 270001.0}
+    assert not any(missed.any() for missed in sizing.misses(good["vout"], good["ripple"], good["efficiency"], good["area"]).values())
+    for target, value in past.items():
+        figures = {name: array.copy() for name, array in good.items()}
+        if target == "area":
+            figures["area"][0] = value
+        else:
+            figures[target][0, 1] = value
+        missed = sizing.misses(figures["vout"], figures["ripple"], figures["efficiency"], figures["area"])
+        print(f"{target} at {value}: misses {[name for name, flag in missed.items() if flag.any()]}")
+        assert [name for name, flag in missed.items() if flag.any()] == [target]
+        words = sizing.shortfalls(figures["vout"][0], figures["ripple"][0], figures["efficiency"][0], figures["area"][0])
+        assert len(words) == 1 and words[0].split()[0].lower() == target
+
+
+def test_worst_pick_both_orders():
+    assert sizing.worst([0.56, 0.55], ["a", "b"]) == ("b", 0.55)
+    assert sizing.worst([0.55, 0.56], ["a", "b"]) == ("a", 0.55)
+    assert sizing.worst([0.56, 0.55], ["a", "b"], lowest=False) == ("a", 0.56)
+    assert sizing.worst([0.55, 0.56], ["a", "b"], lowest=False) == ("b", 0.56)
+
+    # best worst-corner efficiency among feasible designs, the smaller area breaking a tie
+    areas = np.array([2.0, 1.0])
+    assert sizing.best(np.array([0.70, 0.60]), np.array([True, True]), areas) == 0
+    assert sizing.best(np.array([0.60, 0.70]), np.array([True, True]), areas) == 1
+    assert sizing.best(np.array([0.70, 0.60]), np.array([False, True]), areas) == 1
+    assert sizing.best(np.array([0.65, 0.65]), np.array([True, True]), areas) == 1
+    assert sizing.best(np.array([0.65, 0.65]), np.array([True, True]), areas[::-1]) == 0
+    assert sizing.best(np.array([0.70, 0.60]), np.array([False, False]), areas) is None
+
+    # a design is judged by its worst corner
+    worse_second = sizing.misses(np.array([[0.56, 0.55]]), np.zeros((1, 2)), np.ones((1, 2)), np.array([0.0]))
+    worse_first = sizing.misses(np.array([[0.55, 0.56]]), np.zeros((1, 2)), np.ones((1, 2)), np.array([0.0]))
+    assert worse_second["vout"][0] and worse_first["vout"][0]
+
+
+def test_committed_point_matches_its_tables(tables):
+    print("searching the design point of the committed tables")
+    point = sizing.search(tables)
+    assert sizing.point_text(point, tables) == sizing.DESIGN_POINT.read_text(), "run `make sizing`"
+
+
+def test_point_meets_every_target(tables, point):
+    print(sizing.summary(point, tables))
+    names = [*tables.corners, *CROSSINGS]
+    everywhere = sizing.evaluate(point, tables, names=names)
+    fastest = sizing.evaluate(point, tables)["fastest"]
+    area = sizing.area_um2(point.fly_units, point.load_units, point.widths, sizing.unit_area_um2(tables))
+    ripple = np.broadcast_to(everywhere["slowest"]["ripple"], (len(names),))
+    assert sizing.shortfalls(everywhere["slowest"]["vout"], ripple, fastest["efficiency"], area) == []
+
+    # the crossings of slow transistors and low capacitance keep VOUT and ripple too
+    for name in CROSSINGS:
+        index = names.index(name)
+        print(f"{name}: VOUT {everywhere['slowest']['vout'][index]:.4f} V, ripple {1000 * ripple[index]:.2f} mV")
+        assert everywhere["slowest"]["vout"][index] >= sizing.VOUT_LEAST and ripple[index] <= sizing.RIPPLE_MOST
+
+
+def test_quarter_width_names_the_costliest_switch(tables, point):
+    name, vouts = sizing.quarter_width(point, tables)
+    costs = {}
+    for switch in sizing.SWITCHES:
+        widths = dict(point.widths, **{switch: point.widths[switch] / 4})
+        if switch == sizing.HELD_OFF_LIKE:
+            widths[sizing.HELD_OFF] = point.widths[sizing.HELD_OFF]
+        faulted = sizing.Point(point.frequency, point.fly_units, point.load_units, widths)
+        costs[switch] = float(sizing.evaluate(faulted, tables, names=["tt_27"])["nominal"]["vout"][0])
+    print("VOUT at tt_27 with each switch at a quarter: " + ", ".join(f"{key} {value:.4f}" for key, value in costs.items()))
+    assert name == min(costs, key=costs.get)
+    assert costs[name] == pytest.approx(float(vouts["nominal"][tables.corners.index("tt_27")]))
+
+
+def test_catching_corners_both_orders():
+    vouts = {"slowest": np.array([0.530, 0.539, 0.545]), "nominal": np.array([0.535, 0.541, 0.550]),
+             "fastest": np.array([0.538, 0.545, 0.555])}
+    assert sizing.catching(vouts, ["a", "b", "c"]) == (["a"], ["b"])
+    flipped = {clock: values[::-1] for clock, values in vouts.items()}
+    assert sizing.catching(flipped, ["c", "b", "a"]) == (["a"], ["b"])
+    assert sizing.catching({clock: np.full(3, 0.54) for clock in vouts}, ["a", "b", "c"]) == ([], [])
+
+
+# broken tables
+
+def copy_tables(tmp_path):
+    switch = tmp_path / "switch_table.csv"
+    capstack = tmp_path / "capstack_table.csv"
+    shutil.copy(SWITCH_TABLE, switch)
+    shutil.copy(CAPSTACK_TABLE, capstack)
+    return switch, capstack
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text, f"{old} is not in {path}"
+    path.write_text(text.replace(old, new, 1))
+
+
+def rejected(switch, capstack, words):
+    with pytest.raises(sizing.SizingError) as raised:
+        sizing.load_tables(switch, capstack)
+    print(f"rejected: {raised.value}")
+    assert words in str(raised.value)
+
+
+def test_tables_read_whole(tmp_path):
+    switch, capstack = copy_tables(tmp_path)
+    tables = sizing.load_tables(switch, capstack)
+    assert len(tables.switches) == 45 and len(tables.capstack) == 17
+
+
+def test_missing_corner_is_rejected(tmp_path):
+    switch, capstack = copy_tables(tmp_path)
+    lines = [line for line in switch.read_text().splitlines() if not line.startswith("sf_125,1.98,")]
+    switch.write_text("\n".join(lines) + "\n")
+    rejected(switch, capstack, "sf_125 at 1.98 V")
+
+
+def test_missing_capstack_figures_are_rejected(tmp_path):
+    switch, capstack = copy_tables(tmp_path)
+    lines = [line for line in capstack.read_text().splitlines() if not line.startswith("ss_125_caplow,")]
+    capstack.write_text("\n".join(lines) + "\n")
+    rejected(switch, capstack, "ss_125_caplow")
+    capstack.unlink()
+    rejected(switch, capstack, "make characterise")
+
+
+def test_garbled_values_are_rejected(tmp_path):
+    switch, capstack = copy_tables(tmp_path)
+    row = next(line for line in switch.read_text().splitlines() if line.startswith("tt_27,1.8,"))
+    fields = row.split(",")
+    edit(switch, row, ",".join(fields[:2] + ["12o0"] + fields[3:]))
+    rejected(switch, capstack, "'12o0' is not a number")
+
+    switch, capstack = copy_tables(tmp_path)
+    edit(switch, row, ",".join(fields[:3] + ["-" + fields[3]] + fields[4:]))
+    rejected(switch, capstack, "ron_n3_ohm_um = -")
+
+    switch, capstack = copy_tables(tmp_path)
+    edit(switch, row, ",".join(fields[:-1]))
+    rejected(switch, capstack, "fields")
+
+    switch, capstack = copy_tables(tmp_path)
+    edit(switch, row, row + "\n" + row)
+    rejected(switch, capstack, "appears twice")
+
+    switch, capstack = copy_tables(tmp_path)
+    edit(capstack, "esr_ohm", "esr")
+    rejected(switch, capstack, "columns")
+
+    switch, capstack = copy_tables(tmp_path)
+    edit(capstack, "# Generated by", "# Written by")
+    rejected(switch, capstack, "generator")
+
+
+def test_ripple_formula_against_the_survey(tables):
+    # the survey gave 22 mV at 300 pF, 10 MHz and 0.5 mA with phase 1 at 5/8
+    unit = tables.capstack["tt_27"]["c_low_pf"] / sizing.UNITS_PER_ARRAY
+    figures = sizing.corner_arrays(tables, ["tt_27"])
+    point = sizing.read_point()
+    ripple = float(sizing.operate(10e6, point.fly_units, 300 / unit, point.widths, figures)["ripple"][0])
+    print(f"ripple at 300 pF and 10 MHz: {1000 * ripple:.2f} mV against the survey's 22 mV")
+    assert within(ripple, 22e-3, 0.05)
+    assert not within(2 * ripple, 22e-3, 0.05)

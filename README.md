@@ -25,7 +25,7 @@ A capacitor stack puts MiM units over pfet MOS capacitors in accumulation, with 
 
 The common-centroid pair and the mirror are one row of two-finger units with a dummy finger at each end. Three met2 plates run along the row, one for each drain net and one for S, and the gate contacts of each device are joined by a met1 rail. The pair's second device is the first one mirrored about the row, so both have wiring of the same length on the same layers. Their offset and ratio figures are in [Common-centroid pair and mirror](doc/matched.rst).
 
-The converter is not built yet, and `signoff/pending` lists its parts.
+The converter is not built yet, and `signoff/pending` lists its parts. Its design point (clock, capacitors and switch widths) comes from the sizing code, which reads tables of the library's extracted switches and capacitor stack and writes `skitile/data/design_point.toml` for the cell generators. The model, the design point and its figures at every corner are in [Converter sizing](doc/sizing.rst).
 
 ## Building and testing
 
@@ -33,10 +33,10 @@ You need the machine's EDA tools on PATH (Magic, Netgen, KLayout, ngspice), `PDK
 
 | Command | Does |
 |---|---|
-| `make` | creates the Python environment in .venv, draws every device with Magic, assembles every cell with klayout.db and renders every netlist into build/ |
-| `make test` | runs pytest and then `signoff run signoff/skitile.toml`, and fails when either fails |
+| `make` | creates the Python environment in .venv, draws every device with Magic, assembles every cell with klayout.db, renders every netlist into build/, and runs the converter's sizing, which prints its summary |
+| `make test` | checks that the committed design point is the one that the committed tables give, runs pytest and then `signoff run signoff/skitile.toml`, and fails when any of them fails |
 
-The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `make check-rings` runs the guard-ring check on every built cell that declares a ring, `make timing-capstack` times the extraction and a 1 us transient of `capstack_power`, `make survey-matched` runs the survey of single devices behind the pair and mirror sizes, and `make clock-ring-stopped` runs the study [Clock ring stopped state](doc/studies/clock_ring_stopped.rst). Each study takes the kit's models from `PDK_ROOT`.
+The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `make characterise` remakes the switch and capacitor tables in `skitile/data/` from the extracted cells (about 45 s on 8 cores), and `make sizing` picks the design point from them. `make check-rings` runs the guard-ring check on every built cell that declares a ring, `make timing-capstack` times the extraction and a 1 us transient of `capstack_power`, `make survey-matched` runs the survey of single devices behind the pair and mirror sizes, and `make clock-ring-stopped` runs the study [Clock ring stopped state](doc/studies/clock_ring_stopped.rst). Each study takes the kit's models from `PDK_ROOT`.
 
 You can run one bench on its own with `signoff sim`, for example
 
@@ -52,7 +52,8 @@ The Python packages (numpy, scipy, spicelib, jinja2, pytest and klayout) come fr
 |---|---|
 | skitile/ | the package: kit layers and rules, the Magic runner, klayout.db helpers, the cells, the ring check, and an ngspice runner for decks of the kit's devices alone |
 | skitile/templates/ | jinja2 templates of the Tcl scripts and SPICE subcircuits |
+| skitile/data/ | generated and committed: the switch and capacitor tables of `make characterise` and the design point of `make sizing` |
 | benches/ | ngspice decks that signoff runs; studies/ holds decks that the make targets of the studies run |
-| signoff/ | skitile.toml, the locked limits, and the pending list |
+| signoff/ | skitile.toml, the locked limits, the pending list, and characterise.toml, which adds the sizing's bench and crossing corners to skitile.toml |
 | tests/ | pytest tests; cases/ for inputs that the project writes, faults/ for planted patches |
 | doc/ | the datasheets, the compute budget page, the design review table and the studies |
