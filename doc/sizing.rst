@@ -117,7 +117,7 @@ Phase 1 sums to 487.07 Ohm and phase 2 to 375.82 Ohm. R_FSL = (487.07 / 0.5974 +
 
 The array's ESR scales to 14.404 x 16 / 19 = 12.13 Ohm, so R_cap = 2 x 12.13 x (1.674 + 2.516) / 36 = 2.824 Ohm. Then R_out = sqrt(50.37^2 + 51.74^2) = 72.21 Ohm and VOUT = 0.6 - 72.21 x 0.5 mA = 0.5639 V.
 
-The input power is 300.0 uW transferred, 0.013772 x 1357.4 pF x 0.36 V2 x 6.5 MHz = 43.74 uW of bottom plate, 1.5 x 4 x (90.3 um x 2.5765 + 64.7 um x 2.1363) fC/um x 1.8 V x 6.5 MHz = 26.04 uW of gate drive, 0.02 uW of leakage and 22 uW of clock, 391.8 uW in all. The output is 0.5639 V x 0.5 mA = 281.9 uW, so the efficiency is 71.96 %.
+Conduction takes R_out I_out^2 = 72.21 Ohm x (0.5 mA)^2 = 18.05 uW of the 300.0 uW transferred. The input power is 300.0 uW transferred, 0.013772 x 1357.4 pF x 0.36 V2 x 6.5 MHz = 43.74 uW of bottom plate, 1.5 x 4 x (90.3 um x 2.5765 + 64.7 um x 2.1363) fC/um x 1.8 V x 6.5 MHz = 26.04 uW of gate drive, 0.02 uW of leakage and 22 uW of clock, 391.8 uW in all. The output is 0.5639 V x 0.5 mA = 281.9 uW, so the efficiency is 71.96 %.
 
 ``tests/test_sizing.py`` holds the code's R_SSL, R_FSL, R_cap and VOUT within 0.5 % of these figures, and shows that 2/9 for 4/9, one cell for four, a duty left out and the 50 % form each fall outside. It also sums the input power term by term at ff_125 with the fastest clock, where leakage is 20 uW, and holds the code's efficiency within 0.5 points of that sum.
 

@@ -215,7 +215,7 @@ def operate(frequency, fly_units, load_units, widths, figures):
 
     return {
         "r_ssl": r_ssl, "r_fsl": r_fsl, "r_cap": r_cap, "r_out": r_out, "vout": vout,
-        "transferred": transferred, "bottom": bottom, "gate": gate, "leakage": leakage, "clock": CLOCK_POWER,
+        "transferred": transferred, "conduction": r_out * I_OUT ** 2, "bottom": bottom, "gate": gate, "leakage": leakage, "clock": CLOCK_POWER,
         "power_in": power_in, "power_out": vout * I_OUT, "efficiency": vout * I_OUT / power_in,
         "ripple": RIPPLE_FACTOR * I_OUT / (frequency * load_units * unit_low),
     }
@@ -468,11 +468,12 @@ def summary(point, tables):
                  "the _caplow rows take the kit's low MiM and MOS capacitance")
 
     lines.append("")
-    lines.append("input power in uW: transferred, bottom plate, gate drive, leakage, clock; efficiency")
+    lines.append("power in uW: transferred (of it, conduction loss), bottom plate, gate drive, leakage, clock; efficiency")
     for name, clock in (("tt_27", "nominal"), ("ff_125", "fastest")):
         figures = {key: value[tables.corners.index(name)] if np.ndim(value) else value
                    for key, value in figures_at[clock].items()}
-        terms = ", ".join(f"{1e6 * figures[term]:.1f}" for term in ("transferred", "bottom", "gate", "leakage", "clock"))
+        terms = f"{1e6 * figures['transferred']:.1f} ({1e6 * figures['conduction']:.1f}), " + ", ".join(
+            f"{1e6 * figures[term]:.1f}" for term in ("bottom", "gate", "leakage", "clock"))
         lines.append(f"  {name} at the {clock} clock: {terms}; {100 * figures['efficiency']:.2f} %")
 
     switch, vouts = quarter_width(point, tables)

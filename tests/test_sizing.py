@@ -67,7 +67,8 @@ def by_hand(point, tables, corner, frequency):
            + 1.2 * switch["leak_n_two_thirds_pa_um"] * widths["S5"] * 0.4)
     drivers = 1.8 * (n_width + p_width + widths["S5"]) * 0.5 / 4 * (switch["leak_n_full_pa_um"] + switch["leak_p_full_pa_um"])
     terms["leakage"] = 4 * (off + drivers) * 1e-12
-    return {"r_ssl": r_ssl, "r_fsl": r_fsl, "r_cap": r_cap, "vout": vout, "conducting": conducting1 + conducting2, **terms,
+    return {"r_ssl": r_ssl, "r_fsl": r_fsl, "r_cap": r_cap, "vout": vout, "conducting": conducting1 + conducting2,
+            "conduction": (0.6 - vout) * 0.5e-3, **terms,
             "efficiency": vout * 0.5e-3 / sum(terms.values())}
 
 
@@ -95,7 +96,7 @@ def test_efficiency_by_hand_at_ff_125(tables, point):
     fastest = point.frequency * 1.2
     figures = sizing.evaluate(point, tables, names=["ff_125"])["fastest"]
     hand = by_hand(point, tables, "ff_125", fastest)
-    for term in ("transferred", "bottom", "gate", "leakage", "clock"):
+    for term in ("transferred", "conduction", "bottom", "gate", "leakage", "clock"):
         code = float(np.ravel(figures[term])[0])
         print(f"{term}: code {1e6 * code:.2f} uW, by hand {1e6 * hand[term]:.2f} uW")
         assert within(code, hand[term], 0.01), term
