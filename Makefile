@@ -33,7 +33,7 @@ pytest: build
 signoff: build
 	$(SIGNOFF) run signoff/skitile.toml
 
-# remake the switch and capacitor tables of skitile/data from the extracted cells, about 2 minutes on 8 cores
+# remake the switch and capacitor tables of skitile/data from the extracted cells, about 45 s on 8 cores
 characterise: build
 	$(PYTHON) -m skitile.characterise
 

@@ -175,11 +175,11 @@ The runs below were made on 2026-12-21 on all eight cores, with the cells built.
      - Time
      - Run
    * - ``make characterise``
-     - 40.9 s wall (108.6 s user)
-     - ``/usr/bin/time make characterise``; bench switch_table with "rc" 9 s and with "c" 5 s (45 runs each), bench capstack 26 s at 17 corners, most of it the "rc" extraction of ``capstack_power``. Both tables came out byte-identical to the committed ones.
+     - 42.4 s wall (113.8 s user)
+     - ``/usr/bin/time make characterise``. Bench switch_table took 9 s with "rc" and 5 s with "c" (45 runs each), and bench capstack 27 s at 30 corners, most of it the "rc" extraction of ``capstack_power``. Both tables came out byte-identical to the committed ones.
    * - ``python -m skitile.sizing --check``
      - 0.75 s wall
-     - the search over 156585 designs and the summary; ``make test`` runs it before pytest
+     - the search over 85410 designs and the summary, which ``make test`` runs before pytest
 
 Estimate for the extracted converter
 ------------------------------------

@@ -41,7 +41,7 @@ The plan of the converter and the front end was reviewed before any design work,
      - The quarter-width fault passes at tt, 27 C. Its catch rests on the cold corners, and one faulted copy alone never fails row a.
      - medium
      - The sizing code predicts the faulted VOUT at every corner. The fault is planted in the cell design, and the one-copy reading is a recorded study.
-     - The sizing code predicts that S2 at a quarter of its width falls below 0.54 V at ss_n40 and sf_n40 at every clock of the 20 % spread, and at four more corners near the slow end (the converter sizing datasheet). ``tests/test_sizing.py`` checks that it quarters the costliest switch. The fault entry needs the converter cell (``plan:fault:quarter_width_switch``).
+     - The sizing code predicts that S2 at a quarter of its width falls below 0.54 V at ss_n40 and sf_n40 at every clock of the 20 % spread, and at ss_27 with a clock at 0.81 f or slower (the converter sizing datasheet). ``tests/test_sizing.py`` checks that it quarters the costliest switch. The fault entry needs the converter cell (``plan:fault:quarter_width_switch``).
    * - 7
      - At VIN = 1.62 V S2's weak drive pulls VOUT down to about 0.47 V at cold corners, below the front end's planned rail.
      - medium
@@ -51,7 +51,7 @@ The plan of the converter and the front end was reviewed before any design work,
      - Leakage at 125 C (160 nA/um of pfet) was missing from the efficiency budget.
      - medium
      - Leakage per corner in the sizing code, and L = 0.25 um or more for drivers, logic and ring devices.
-     - The sizing code takes each corner's off-state leakage per width at VIN/3, 2VIN/3 and VIN from the switch table, 20 uW in all at ff_125 with the fastest clock, and ``tests/test_sizing.py`` sums it by hand there. Row b at ff_125 waits for the bench steady (``skitile:spec:b_efficiency``).
+     - The sizing code takes each corner's off-state leakage per width at VIN/3, 2VIN/3 and VIN from the switch table, 22.6 uW in all at ff_125 with the fastest clock, and ``tests/test_sizing.py`` sums it by hand there. Row b at ff_125 waits for the bench steady (``skitile:spec:b_efficiency``).
    * - 9
      - A signed efficiency difference can fail a good run against a lone max of 2.
      - low
@@ -112,12 +112,12 @@ Cases of the review of the revised clock generator
      - The first revision's phase source drew 17.0 uW at tt, 27 C and 29.9 uW at ff, 125 C (about 7 uW of it static), against a budget of 15 uW. The plan's loss figures then give 66.1 % efficiency at tt, 27 C and 57.4 % at ff, 125 C, below the 58 % design target.
      - medium
      - Ring and flops run at 2f, within 12 uW at tt, 27 C and 22 uW at ff, 125 C, measured on the extracted layout. The sizing code takes each corner's measured clock power.
-     - The sizing code takes 22 uW of clock at every corner until the clock bench measures each (``plan:bench:clock``), and its lowest efficiency is 66.3 % at ff_125 with the fastest clock (the converter sizing datasheet). Row b at ff_125 waits for the bench steady (``skitile:spec:b_efficiency``).
+     - The sizing code takes 22 uW of clock at every corner until the clock bench measures each (``plan:bench:clock``), and its lowest efficiency is 66.6 % at ff_125 with the fastest clock (the converter sizing datasheet). Row b at ff_125 waits for the bench steady (``skitile:spec:b_efficiency``).
    * - 16
      - The sizing assumed 50 % duty. With phases of 5/8 and 3/8, R_FSL is 47.9 Ohm rather than 45.3 Ohm, and the best widths move (S2 to 38.6 um, S8 to 18.1 um).
      - low
      - R_FSL takes the duty of the phase in which each switch conducts (0.6 and 0.4 with the revised phase source, less the dead times), and each width is sized by the square root of rho / D. A run with resistive switches and 450 pF of C_L gave 1.6 mV of ripple at 0.6 duty, 1.2 mV at 5/8 and 3.2 mV at 50 %, so 0.6 keeps most of the gain of 5/8.
-     - ``tests/test_sizing.py`` holds R_FSL at tt_27 within 0.5 % of the hand calculation with duties of 0.5974 and 0.3974, and shows that the 50 % form falls outside. Row c of bench steady is pending (``skitile:spec:c_ripple``).
+     - ``tests/test_sizing.py`` holds R_FSL at tt_27 within 0.5 % of the hand calculation with duties of 0.5975 and 0.3975, and shows that the 50 % form falls outside. Row c of bench steady is pending (``skitile:spec:c_ripple``).
 
 Cases of the review of the landed primitives
 --------------------------------------------

@@ -17,8 +17,6 @@ SWITCH_TABLE = DATA / "switch_table.csv"
 CAPSTACK_TABLE = DATA / "capstack_table.csv"
 VINS = ("1.62", "1.8", "1.98")
 
-# slow transistors with the kit's low MiM and MOS capacitance, from signoff/characterise.toml
-CROSSINGS = ("ss_n40_caplow", "ss_125_caplow")
 
 # columns of each table, from the rows of the characterisation config
 SWITCH_ROWS = {
@@ -54,6 +52,10 @@ class CharacterisationError(RuntimeError):
 def corners():
     """The specification's corners, in its order."""
     return [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
+
+
+# every corner with the kit's low MiM and MOS capacitance, as signoff/characterise.toml names them
+CROSSINGS = tuple(f"{name}_caplow" for name in corners())
 
 
 def simulate(bench, corner_names, out, vins=None, parasitics="rc", cores=8):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, cells
+from . import ROOT, capstack, cells
 from .characterise import CAPSTACK_ROWS, CAPSTACK_TABLE, CROSSINGS, DATA, SWITCH_ROWS, SWITCH_TABLE, C_ROWS, VINS, corners
 
 DESIGN_POINT = DATA / "design_point.toml"
@@ -35,10 +35,17 @@ DRIVER_FACTOR = 1 + DRIVER_SHARE
 # peak-to-peak ripple over I_out / (f C_L) of four cells 90 degrees apart at a phase-1 duty of 0.6
 RIPPLE_FACTOR = 0.135
 
-# capstack_power holds 4 x 4 MiM units of 30 um
+# Capacitors are arrays of capstack_power's 30 um units, of 2 to 8 rows and columns. capstack_power's 4 x 4 units give
+# each unit's capacitance, and its rings and bands add ARRAY_MARGIN_UM to the units' own extent.
 UNITS_PER_ARRAY = 16
+UNIT_UM = 30.0
+ARRAY_MARGIN_UM = (4.42, 4.53)
+SHAPE_SIDES = range(2, 9)
 
-# Area beside the arrays' own boxes: the switches and drivers at 4 um2 per um of width (switch_n10, the sparsest
+# C_L is one array beside each cell
+LOAD_ARRAYS = 4
+
+# Area beside the arrays' boxes: the switches and drivers at 4 um2 per um of width (switch_n10, the sparsest
 # library switch, takes 3.75), 5 % of the arrays for the gaps and wiring between them, and 10000 um2 for the phase
 # source and the cells' non-overlap logic. The floorplan replaces these allowances.
 SWITCH_AREA_UM2_PER_UM = 4.0
@@ -54,7 +61,7 @@ VOUT_ROW = 0.54
 
 # search grid: nominal clock in MHz, units per flying capacitor, and switch width per cell in um
 FREQUENCIES_MHZ = np.arange(4.0, 20.001, 0.25)
-FLY_UNITS = np.arange(8, 41)
+FLY_UNITS = range(8, 41)
 CELL_WIDTHS_UM = np.arange(40.0, 400.001, 5.0)
 WIDTH_STEP_UM = 0.1
 LENGTH_UM = 0.15
@@ -170,10 +177,22 @@ def corner_arrays(tables, names, vin=VIN):
     return figures
 
 
-def unit_area_um2(tables):
-    """The bounding box of capstack_power over its unit count, from its tt_27 figures."""
-    record = tables.capstack["tt_27"]
-    return record["c_low_pf"] / record["density_low_ff_um2"] * 1000 / UNITS_PER_ARRAY
+def array_box_um(rows, columns):
+    """Width and height of an array of rows x columns units, drawn as capstack_power is."""
+    _, lefts, bottoms, size = capstack.grid(cells.CapStack("shape", rows, columns, unit=UNIT_UM))
+    return (lefts[-1] + size) / 1000 + ARRAY_MARGIN_UM[0], (bottoms[-1] + size) / 1000 + ARRAY_MARGIN_UM[1]
+
+
+def shapes():
+    """{units: (rows, columns, area in um2)} of the smallest array for each count of units."""
+    found = {}
+    for rows in SHAPE_SIDES:
+        for columns in SHAPE_SIDES:
+            width, height = array_box_um(rows, columns)
+            units = rows * columns
+            if units not in found or width * height < found[units][2]:
+                found[units] = (rows, columns, width * height)
+    return dict(sorted(found.items()))
 
 
 def duties(frequency):
@@ -200,8 +219,9 @@ def operate(frequency, fly_units, load_units, widths, figures):
 
     # input power
     transferred = vin * I_OUT / 3
+    # The ratios are taken over C1's capacitance at 0.6 V, since the junctions do not grow with C2's 1.2 V.
     alpha = (figures["alpha_bot_pct"] + figures["alpha_top_pct"]) / 100
-    bottom = alpha * CELLS * (c1 + c2) * (vin / 3) ** 2 * frequency
+    bottom = alpha * CELLS * 2 * c1 * (vin / 3) ** 2 * frequency
     charge = sum(widths[name] * figures["qg_p_fc_um" if switch.device.startswith("pfet") else "qg_n_fc_um"]
                  for name, switch in SWITCHES.items()) * 1e-15
     gate = DRIVER_FACTOR * CELLS * charge * vin * frequency
@@ -221,8 +241,9 @@ def operate(frequency, fly_units, load_units, widths, figures):
     }
 
 
-def area_um2(fly_units, load_units, widths, unit_area):
-    arrays = (2 * CELLS * fly_units + load_units) * unit_area
+def area_um2(fly_area, load_area, widths):
+    """The converter's area from the box of one flying capacitor and of one C_L array, in um2."""
+    arrays = 2 * CELLS * fly_area + LOAD_ARRAYS * load_area
     switches = CELLS * (sum(widths[name] for name in SWITCHES) + widths[HELD_OFF]) * (1 + DRIVER_SHARE) * SWITCH_AREA_UM2_PER_UM
     return arrays * (1 + WIRING_SHARE) + switches + LOGIC_AREA_UM2
 
@@ -269,9 +290,9 @@ def best(objectives, feasible, areas):
 
 # widths
 
-def shares(tables):
+def shares(tables, frequency):
     """Width shares by sqrt(rho / D) at the corner where optimally shared switches are weakest, and that corner."""
-    duty = duties(10e6)
+    duty = duties(frequency)
     weakest = None
     for name in tables.corners:
         figures = tables.switch(name)
@@ -300,67 +321,86 @@ def cell_widths(share, cell_width):
 @dataclasses.dataclass
 class Point:
     frequency: float
-    fly_units: int
-    load_units: int
+    fly_shape: tuple
+    load_shape: tuple
     widths: dict
     sizing_corner: str = ""
 
-    def active(self):
-        return {name: self.widths[name] for name in SWITCHES}
+    @property
+    def fly_units(self):
+        return self.fly_shape[0] * self.fly_shape[1]
+
+    @property
+    def load_units(self):
+        return LOAD_ARRAYS * self.load_shape[0] * self.load_shape[1]
+
+    def area_um2(self):
+        return area_um2(math.prod(array_box_um(*self.fly_shape)), math.prod(array_box_um(*self.load_shape)), self.widths)
 
 
 def clocks(frequency):
     return {"slowest": frequency * (1 - CLOCK_SPREAD), "nominal": frequency, "fastest": frequency * (1 + CLOCK_SPREAD)}
 
 
-def load_units_for(frequency, tables, names):
-    """The fewest units of C_L that hold the ripple at the slowest clock within the target at every corner."""
+def load_shape_for(frequency, tables, names, sizes):
+    """The smallest C_L array, one of LOAD_ARRAYS, that holds the ripple at the slowest clock within the target at every corner."""
     least_unit = min(tables.capstack[name]["c_low_pf"] for name in names) * 1e-12 / UNITS_PER_ARRAY
-    needed = RIPPLE_FACTOR * I_OUT / (clocks(frequency)["slowest"] * RIPPLE_MOST * least_unit)
-    return math.ceil(needed - 1e-9)
+    needed = RIPPLE_FACTOR * I_OUT / (clocks(frequency)["slowest"] * RIPPLE_MOST * least_unit * LOAD_ARRAYS)
+    fits = [(area, (rows, columns)) for units, (rows, columns, area) in sizes.items() if units >= needed - 1e-9]
+    if not fits:
+        return None
+    return min(fits)
 
 
 def search(tables):
     """The design point of the best worst-corner efficiency that meets every design target."""
-    share, sizing_corner = shares(tables)
     checked = [*tables.corners, *CROSSINGS]
     everywhere = corner_arrays(tables, checked)
     signed_off = corner_arrays(tables, tables.corners)
-    unit_area = unit_area_um2(tables)
-    fly, cell_width = np.meshgrid(FLY_UNITS, CELL_WIDTHS_UM, indexing="ij")
-    fly, cell_width = fly.ravel()[:, None], cell_width.ravel()[:, None]
-    widths = cell_widths(share, cell_width)
-    print(f"searching {FREQUENCIES_MHZ.size * fly.size} designs at {len(tables.corners)} corners, "
-          f"widths shared at {sizing_corner}", flush=True)
+    sizes = shapes()
+    flying = [(units, sizes[units]) for units in FLY_UNITS if units in sizes]
+    fly_index, cell_width = np.meshgrid(np.arange(len(flying)), CELL_WIDTHS_UM, indexing="ij")
+    fly_index, cell_width = fly_index.ravel(), cell_width.ravel()[:, None]
+    fly = np.array([flying[index][0] for index in fly_index])[:, None]
+    fly_area = np.array([flying[index][1][2] for index in fly_index])
+    count = FREQUENCIES_MHZ.size * fly.size
+    print(f"searching {count} designs ({len(flying)} flying capacitor sizes) at {len(tables.corners)} corners", flush=True)
 
     # one clock at a time, each against every capacitor and width
     chosen, closest, feasible_count = None, None, 0
     for megahertz in FREQUENCIES_MHZ:
         speeds = clocks(megahertz * 1e6)
-        load = load_units_for(megahertz * 1e6, tables, checked)
-        slow = operate(speeds["slowest"], fly, load, widths, everywhere)
-        fast = operate(speeds["fastest"], fly, load, widths, signed_off)
-        nominal = operate(speeds["nominal"], fly, load, widths, signed_off)
+        share, sizing_corner = shares(tables, megahertz * 1e6)
+        widths = cell_widths(share, cell_width)
+        load = load_shape_for(megahertz * 1e6, tables, checked, sizes)
+        if load is None:
+            continue
+        load_area, load_shape = load
+        load_units = LOAD_ARRAYS * load_shape[0] * load_shape[1]
+        slow = operate(speeds["slowest"], fly, load_units, widths, everywhere)
+        fast = operate(speeds["fastest"], fly, load_units, widths, signed_off)
+        nominal = operate(speeds["nominal"], fly, load_units, widths, signed_off)
         objectives = np.minimum.reduce([slow["efficiency"][:, :len(tables.corners)], nominal["efficiency"],
                                         fast["efficiency"]]).min(axis=1)
-        areas = area_um2(fly, load, widths, unit_area)[:, 0]
+        areas = area_um2(fly_area, load_area, {name: width[:, 0] for name, width in widths.items()})
         ripple = np.broadcast_to(slow["ripple"], slow["vout"].shape)
         feasible = ~np.logical_or.reduce(list(misses(slow["vout"], ripple, fast["efficiency"], areas).values()))
         feasible_count += int(feasible.sum())
         index = best(objectives, feasible, areas)
         if index is not None and (chosen is None or objectives[index] > chosen[0]):
-            chosen = (objectives[index], megahertz, int(fly[index, 0]), int(load),
-                      {name: float(width[index, 0]) for name, width in widths.items()})
+            rows, columns, _ = flying[fly_index[index]][1]
+            chosen = (objectives[index], Point(megahertz * 1e6, (rows, columns), load_shape,
+                                               {name: float(width[index, 0]) for name, width in widths.items()}, sizing_corner))
         top = int(np.argmax(objectives))
         if closest is None or objectives[top] > closest[0]:
             closest = (objectives[top], shortfalls(slow["vout"][top], ripple[top], fast["efficiency"][top], areas[top]))
 
     if chosen is None:
-        raise SizingError(f"no design of the grid meets every target; the best worst-corner efficiency, "
-                          f"{100 * closest[0]:.2f} %, misses: {'; '.join(closest[1])}")
-    print(f"{feasible_count} of {FREQUENCIES_MHZ.size * fly.size} designs meet every target", flush=True)
-    _, megahertz, fly_units, load_units, point_widths = chosen
-    return Point(megahertz * 1e6, fly_units, load_units, point_widths, sizing_corner)
+        words = "; ".join(closest[1]) if closest else "no C_L of the shapes holds the ripple"
+        raise SizingError(f"no design of the grid meets every target; the design of the best worst-corner efficiency "
+                          f"misses: {words}")
+    print(f"{feasible_count} of {count} designs meet every target", flush=True)
+    return chosen[1]
 
 
 # the chosen point at every corner
@@ -374,30 +414,40 @@ def evaluate(point, tables, vin=VIN, names=None):
 
 
 def quarter_width(point, tables):
-    """The switch whose width at a quarter lowers VOUT most at tt_27, and VOUT at every corner and clock with it."""
-    drops = {}
+    """The switch whose width at a quarter lowers VOUT most at tt_27, the faulted point, and its VOUT over the clock's
+    spread at every corner, as {factor of the nominal clock: array over corners}."""
+    faulted = {}
     for name in SWITCHES:
         widths = dict(point.widths, **{name: point.widths[name] / 4})
-        if name == HELD_OFF_LIKE:
-            widths[HELD_OFF] = point.widths[HELD_OFF]
-        faulted = dataclasses.replace(point, widths=widths)
-        drops[name] = (evaluate(faulted, tables, names=["tt_27"])["nominal"]["vout"][0], faulted)
-    name = min(drops, key=lambda switch: drops[switch][0])
-    faulted = evaluate(drops[name][1], tables)
-    return name, {clock: figures["vout"] for clock, figures in faulted.items()}
+        faulted[name] = dataclasses.replace(point, widths=widths)
+    costs = {name: evaluate(one, tables, names=["tt_27"])["nominal"]["vout"][0] for name, one in faulted.items()}
+    name = min(costs, key=costs.get)
+    figures = corner_arrays(tables, tables.corners)
+    factors = np.round(np.arange(1 - CLOCK_SPREAD, 1 + CLOCK_SPREAD + 1e-9, 0.01), 2)
+    one = faulted[name]
+    vouts = {float(factor): operate(factor * one.frequency, one.fly_units, one.load_units, one.widths, figures)["vout"]
+             for factor in factors}
+    return name, one, vouts
 
 
 def catching(vouts, names):
-    """Corners whose faulted VOUT is below row a at every clock, and those below it at the slowest clock only."""
-    always = [name for index, name in enumerate(names) if all(vouts[clock][index] < VOUT_ROW for clock in vouts)]
-    slow_only = [name for index, name in enumerate(names) if vouts["slowest"][index] < VOUT_ROW and name not in always]
-    return always, slow_only
+    """Corners whose VOUT is below row a at every clock of the spread, and {corner: the fastest clock that still is}
+    for the others that are below it at some clock."""
+    always, partly = [], {}
+    for index, name in enumerate(names):
+        below = [factor for factor, values in vouts.items() if values[index] < VOUT_ROW]
+        if len(below) == len(vouts):
+            always.append(name)
+        elif below:
+            partly[name] = max(below)
+    return always, partly
 
 
 # parameter file
 
 def point_text(point, tables):
     tt = tables.capstack["tt_27"]
+    unit_pf = tt["c_low_pf"] / UNITS_PER_ARRAY
     lines = [
         "# Generated by `make sizing` (python -m skitile.sizing) from skitile/data/switch_table.csv and",
         "# skitile/data/capstack_table.csv; do not edit.",
@@ -406,14 +456,18 @@ def point_text(point, tables):
         f"dead_time_ns = {DEAD_TIME * 1e9:g}",
         f"sizing_corner = \"{point.sizing_corner}\"",
         "",
-        "# each flying capacitor and C_L in MiM units of 30 um, with capacitance at tt_27 and 0.6 V",
+        "# arrays of MiM units of 30 um over MOS capacitors, as capstack_power; pf at tt_27 with 0.6 V across",
         "[flying_capacitor]",
-        f"units = {point.fly_units}",
-        f"pf = {point.fly_units * tt['c_low_pf'] / UNITS_PER_ARRAY:.1f}",
+        f"rows = {point.fly_shape[0]}",
+        f"columns = {point.fly_shape[1]}",
+        f"pf = {point.fly_units * unit_pf:.1f}",
         "",
+        "# one array beside each cell; pf of all of them",
         "[load_capacitor]",
-        f"units = {point.load_units}",
-        f"pf = {point.load_units * tt['c_low_pf'] / UNITS_PER_ARRAY:.1f}",
+        f"arrays = {LOAD_ARRAYS}",
+        f"rows = {point.load_shape[0]}",
+        f"columns = {point.load_shape[1]}",
+        f"pf = {point.load_units * unit_pf:.1f}",
     ]
     for name in sorted(point.widths):
         device = SWITCHES[name].device if name in SWITCHES else "nfet_01v8"
@@ -430,7 +484,10 @@ def read_point(path=DESIGN_POINT):
 
 def point_from_text(text):
     data = tomllib.loads(text)
-    return Point(data["frequency_mhz"] * 1e6, data["flying_capacitor"]["units"], data["load_capacitor"]["units"],
+    if data["load_capacitor"]["arrays"] != LOAD_ARRAYS:
+        raise SizingError(f"the design point has {data['load_capacitor']['arrays']} C_L arrays, not {LOAD_ARRAYS}")
+    return Point(data["frequency_mhz"] * 1e6, (data["flying_capacitor"]["rows"], data["flying_capacitor"]["columns"]),
+                 (data["load_capacitor"]["rows"], data["load_capacitor"]["columns"]),
                  {name: switch["width_um"] for name, switch in data["switch"].items()}, data["sizing_corner"])
 
 
@@ -438,52 +495,56 @@ def point_from_text(text):
 
 def summary(point, tables):
     lines = []
-    figures_at = evaluate(point, tables, names=[*tables.corners, *CROSSINGS])
+    names = [*tables.corners, *CROSSINGS]
+    figures_at = evaluate(point, tables, names=names)
     at_low_input = evaluate(point, tables, vin="1.62")["slowest"]["vout"]
-    area = area_um2(point.fly_units, point.load_units, point.widths, unit_area_um2(tables))
-    tt = tables.capstack["tt_27"]
+    unit_pf = tables.capstack["tt_27"]["c_low_pf"] / UNITS_PER_ARRAY
     lines.append(f"design point: f = {point.frequency / 1e6:g} MHz ({(1 - CLOCK_SPREAD) * point.frequency / 1e6:g} to "
                  f"{(1 + CLOCK_SPREAD) * point.frequency / 1e6:g} MHz), duty {DUTY:g}, "
-                 f"C_fly {point.fly_units} units ({point.fly_units * tt['c_low_pf'] / UNITS_PER_ARRAY:.1f} pF) each, "
-                 f"{2 * CELLS * point.fly_units * tt['c_low_pf'] / UNITS_PER_ARRAY / 1000:.3f} nF of flying capacitance at 0.6 V, "
-                 f"C_L {point.load_units} units ({point.load_units * tt['c_low_pf'] / UNITS_PER_ARRAY:.1f} pF), "
-                 f"area {area / 1e6:.4f} mm2")
+                 f"each flying capacitor {point.fly_shape[0]} x {point.fly_shape[1]} units ({point.fly_units * unit_pf:.1f} pF), "
+                 f"C_L {LOAD_ARRAYS} arrays of {point.load_shape[0]} x {point.load_shape[1]} ({point.load_units * unit_pf:.1f} pF), "
+                 f"area {point.area_um2() / 1e6:.4f} mm2")
     lines.append("switch widths per cell (um): " + ", ".join(f"{name} {point.widths[name]:g}" for name in sorted(point.widths))
                  + f"; shared at {point.sizing_corner}")
+
+    # the signed-off corners, then the crossings that bound VOUT and ripple
+    slow, nominal, fast = (figures_at[clock] for clock in ("slowest", "nominal", "fastest"))
+    crossings = sorted({names.index("ss_n40_caplow"), names.index("ss_125_caplow"),
+                        names.index(worst(slow["vout"][len(tables.corners):], list(CROSSINGS))[0]),
+                        names.index(worst(slow["ripple"][len(tables.corners):], list(CROSSINGS), lowest=False)[0])})
     lines.append("")
     lines.append(f"{'corner':<14} {'R_SSL':>6} {'R_FSL':>6} {'R_cap':>6} {'R_out':>6} {'VOUT':>7} {'VOUT':>7} "
                  f"{'eff':>6} {'eff':>6} {'eff':>6} {'ripple':>6}")
-    lines.append(f"{'':<14} {'slow':>6} {'':>6} {'':>6} {'slow':>6} {'slow':>7} {'1.62 V':>7} "
-                 f"{'slow':>6} {'nom':>6} {'fast':>6} {'slow':>6}")
-    for index, name in enumerate([*tables.corners, *CROSSINGS]):
-        slow, nominal, fast = (figures_at[clock] for clock in ("slowest", "nominal", "fastest"))
+    lines.append(f"{'':<14} {'':>6} {'':>6} {'':>6} {'':>6} {'':>7} {'1.62 V':>7} "
+                 f"{'slow':>6} {'nom':>6} {'fast':>6} {'':>6}")
+    for index in [*range(len(tables.corners)), *crossings]:
         signed_off = index < len(tables.corners)
         efficiencies = (f"{100 * slow['efficiency'][index]:6.2f} {100 * nominal['efficiency'][index]:6.2f} "
                         f"{100 * fast['efficiency'][index]:6.2f}")
-        lines.append(f"{name:<14} {slow['r_ssl'][index]:6.2f} {slow['r_fsl'][index]:6.2f} {slow['r_cap'][index]:6.2f} "
+        lines.append(f"{names[index]:<14} {slow['r_ssl'][index]:6.2f} {slow['r_fsl'][index]:6.2f} {slow['r_cap'][index]:6.2f} "
                      f"{slow['r_out'][index]:6.2f} {slow['vout'][index]:7.4f} "
                      f"{f'{at_low_input[index]:7.4f}' if signed_off else '     ..'} {efficiencies} "
                      f"{1000 * slow['ripple'][index]:6.2f}")
-    lines.append("ohms, volts, efficiency in %, ripple in mV; slow, nom and fast are the slowest, nominal and fastest clock; "
-                 "the _caplow rows take the kit's low MiM and MOS capacitance")
+    lines.append("at the slowest clock unless marked; ohms, volts, efficiency in %, ripple in mV; the _caplow rows "
+                 "are both slow corners and the crossings of lowest VOUT and highest ripple, with the kit's low capacitance")
 
     lines.append("")
     lines.append("power in uW: transferred (of it, conduction loss), bottom plate, gate drive, leakage, clock; efficiency")
     for name, clock in (("tt_27", "nominal"), ("ff_125", "fastest")):
-        figures = {key: value[tables.corners.index(name)] if np.ndim(value) else value
-                   for key, value in figures_at[clock].items()}
+        figures = {key: value[names.index(name)] if np.ndim(value) else value for key, value in figures_at[clock].items()}
         terms = f"{1e6 * figures['transferred']:.1f} ({1e6 * figures['conduction']:.1f}), " + ", ".join(
             f"{1e6 * figures[term]:.1f}" for term in ("bottom", "gate", "leakage", "clock"))
         lines.append(f"  {name} at the {clock} clock: {terms}; {100 * figures['efficiency']:.2f} %")
 
-    switch, vouts = quarter_width(point, tables)
-    always, slow_only = catching(vouts, tables.corners)
-    lowest = worst(vouts["slowest"], tables.corners)
+    switch, _, vouts = quarter_width(point, tables)
+    always, partly = catching(vouts, tables.corners)
+    lowest = worst(vouts[min(vouts)], tables.corners)
     lines.append("")
     lines.append(f"quarter-width fault: {switch} at {point.widths[switch] / 4:g} um costs most; lowest VOUT "
                  f"{lowest[1]:.4f} V at {lowest[0]} at the slowest clock")
-    lines.append("  below 0.54 V at every clock: " + (", ".join(always) or "no corner"))
-    lines.append("  below 0.54 V at the slowest clock only: " + (", ".join(slow_only) or "no corner"))
+    lines.append("  below 0.54 V at every clock of the spread: " + (", ".join(always) or "no corner"))
+    lines.append("  below 0.54 V up to a clock of: " + (", ".join(f"{name} {factor:.2f} f" for name, factor in partly.items())
+                                                       or "no corner"))
     return "\n".join(lines)
 
 

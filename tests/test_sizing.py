@@ -1,5 +1,6 @@
 """Converter sizing"""
 
+import copy
 import math
 import shutil
 
@@ -10,7 +11,7 @@ from skitile import sizing
 from skitile.characterise import CAPSTACK_TABLE, CROSSINGS, SWITCH_TABLE
 
 # the hand calculation of the sizing datasheet at tt_27, 1.8 V and the nominal clock
-HAND = {"r_ssl": 50.37, "r_fsl": 48.92, "r_cap": 2.824, "vout": 0.5639, "efficiency": 0.7196}
+HAND = {"r_ssl": 55.30, "r_fsl": 43.32, "r_cap": 2.980, "vout": 0.5639, "efficiency": 0.7253}
 TOLERANCE = 0.005
 
 
@@ -56,7 +57,7 @@ def by_hand(point, tables, corner, frequency):
     alpha = (capstack["alpha_bot_pct"] + capstack["alpha_top_pct"]) / 100
     terms = {
         "transferred": 1.8 * 0.5e-3 / 3,
-        "bottom": alpha * flying * 0.6 ** 2 * frequency,
+        "bottom": alpha * 4 * 2 * c1 * 0.6 ** 2 * frequency,
         "gate": 1.5 * 4 * (n_width * switch["qg_n_fc_um"] + p_width * switch["qg_p_fc_um"]) * 1e-15 * 1.8 * frequency,
         "clock": 22e-6,
     }
@@ -80,6 +81,10 @@ def test_hand_calculation_at_tt_27(tables, point):
         print(f"{name}: code {code:.5g}, written out {hand[name]:.5g}, datasheet {HAND[name]:.5g}")
         assert within(code, hand[name]), name
         assert within(code, HAND[name]), f"{name} moved from the datasheet's hand calculation"
+    efficiency = float(figures["efficiency"][0])
+    print(f"efficiency: code {100 * efficiency:.2f} %, written out {100 * hand['efficiency']:.2f} %, "
+          f"datasheet {100 * HAND['efficiency']:.2f} %")
+    assert abs(efficiency - hand["efficiency"]) <= 0.005 and abs(efficiency - HAND["efficiency"]) <= 0.005
 
     # show that the tolerance catches 2/9 for 4/9, one cell for four, a duty left out and the 50 % form
     wrong = {"R_SSL with 2/9": (figures["r_ssl"], hand["r_ssl"] / 2),
@@ -146,6 +151,33 @@ def test_worst_pick_both_orders():
     assert worse_second["vout"][0] and worse_first["vout"][0]
 
 
+def test_search_holds_efficiency_at_the_fastest_clock(tables, point):
+    # raise every bottom-plate ratio until the committed point misses 58 % at the fastest clock alone
+    lossy = copy.deepcopy(tables)
+    for record in lossy.capstack.values():
+        record["alpha_bot_pct"] *= 2.4
+    clocks = sizing.evaluate(point, lossy)
+    print(f"committed point with 2.4 times the bottom plate: {100 * clocks['nominal']['efficiency'].min():.2f} % at the "
+          f"nominal clock, {100 * clocks['fastest']['efficiency'].min():.2f} % at the fastest")
+    assert clocks["nominal"]["efficiency"].min() >= sizing.EFFICIENCY_LEAST > clocks["fastest"]["efficiency"].min()
+    with pytest.raises(sizing.SizingError, match="efficiency"):
+        sizing.search(lossy)
+
+
+def test_search_holds_vout_and_ripple_at_a_crossing(tables):
+    # take a fifth off one crossing's capacitance, so that it alone sets VOUT and C_L
+    weak = copy.deepcopy(tables)
+    for column in ("c_low_pf", "c_high_pf"):
+        weak.capstack["tt_27_caplow"][column] *= 0.8
+    point = sizing.search(weak)
+    names = [*weak.corners, *CROSSINGS]
+    slowest = sizing.evaluate(point, weak, names=names)["slowest"]
+    index = names.index("tt_27_caplow")
+    print(f"tt_27_caplow at 0.8: VOUT {slowest['vout'][index]:.4f} V, ripple {1000 * slowest['ripple'][index]:.2f} mV")
+    assert sizing.worst(slowest["vout"], names) == ("tt_27_caplow", pytest.approx(slowest["vout"][index]))
+    assert slowest["vout"][index] >= sizing.VOUT_LEAST and slowest["ripple"][index] <= sizing.RIPPLE_MOST
+
+
 def test_committed_point_matches_its_tables(tables):
     print("searching the design point of the committed tables")
     point = sizing.search(tables)
@@ -157,7 +189,7 @@ def test_point_meets_every_target(tables, point):
     names = [*tables.corners, *CROSSINGS]
     everywhere = sizing.evaluate(point, tables, names=names)
     fastest = sizing.evaluate(point, tables)["fastest"]
-    area = sizing.area_um2(point.fly_units, point.load_units, point.widths, sizing.unit_area_um2(tables))
+    area = point.area_um2()
     ripple = np.broadcast_to(everywhere["slowest"]["ripple"], (len(names),))
     assert sizing.shortfalls(everywhere["slowest"]["vout"], ripple, fastest["efficiency"], area) == []
 
@@ -169,26 +201,54 @@ def test_point_meets_every_target(tables, point):
 
 
 def test_quarter_width_names_the_costliest_switch(tables, point):
-    name, vouts = sizing.quarter_width(point, tables)
+    name, faulted, vouts = sizing.quarter_width(point, tables)
     costs = {}
     for switch in sizing.SWITCHES:
         widths = dict(point.widths, **{switch: point.widths[switch] / 4})
-        if switch == sizing.HELD_OFF_LIKE:
-            widths[sizing.HELD_OFF] = point.widths[sizing.HELD_OFF]
-        faulted = sizing.Point(point.frequency, point.fly_units, point.load_units, widths)
-        costs[switch] = float(sizing.evaluate(faulted, tables, names=["tt_27"])["nominal"]["vout"][0])
-    print("VOUT at tt_27 with each switch at a quarter: " + ", ".join(f"{key} {value:.4f}" for key, value in costs.items()))
+        one = sizing.Point(point.frequency, point.fly_shape, point.load_shape, widths)
+        costs[switch] = by_hand(one, tables, "tt_27", point.frequency)["vout"]
+    print("VOUT at tt_27 with each switch at a quarter, by hand: " + ", ".join(f"{key} {value:.4f}" for key, value in costs.items()))
     assert name == min(costs, key=costs.get)
-    assert costs[name] == pytest.approx(float(vouts["nominal"][tables.corners.index("tt_27")]))
+    assert faulted.widths[name] == point.widths[name] / 4
+    assert within(float(vouts[1.0][tables.corners.index("tt_27")]), costs[name])
 
 
 def test_catching_corners_both_orders():
-    vouts = {"slowest": np.array([0.530, 0.539, 0.545]), "nominal": np.array([0.535, 0.541, 0.550]),
-             "fastest": np.array([0.538, 0.545, 0.555])}
-    assert sizing.catching(vouts, ["a", "b", "c"]) == (["a"], ["b"])
-    flipped = {clock: values[::-1] for clock, values in vouts.items()}
-    assert sizing.catching(flipped, ["c", "b", "a"]) == (["a"], ["b"])
-    assert sizing.catching({clock: np.full(3, 0.54) for clock in vouts}, ["a", "b", "c"]) == ([], [])
+    vouts = {0.8: np.array([0.530, 0.539, 0.545]), 1.0: np.array([0.535, 0.541, 0.550]),
+             1.2: np.array([0.538, 0.545, 0.555])}
+    assert sizing.catching(vouts, ["a", "b", "c"]) == (["a"], {"b": 0.8})
+    flipped = {factor: values[::-1] for factor, values in vouts.items()}
+    assert sizing.catching(flipped, ["c", "b", "a"]) == (["a"], {"b": 0.8})
+    vouts[1.0][1] = 0.5399
+    assert sizing.catching(vouts, ["a", "b", "c"]) == (["a"], {"b": 1.0})
+    assert sizing.catching({factor: np.full(3, 0.54) for factor in vouts}, ["a", "b", "c"]) == ([], {})
+
+
+def test_array_boxes_match_the_layouts():
+    # the built capstack_power, and two shapes drawn here
+    layout, top, _ = sizing.capstack.build(sizing.cells.CELLS["capstack_power"])
+    assert sizing.array_box_um(4, 4) == pytest.approx((top.dbbox().width(), top.dbbox().height()), abs=1e-3)
+    for rows, columns in ((5, 3), (2, 7)):
+        layout, top, _ = sizing.capstack.build(sizing.cells.CapStack(f"shape_{rows}x{columns}", rows, columns))
+        drawn = (top.dbbox().width(), top.dbbox().height())
+        print(f"{rows} x {columns}: drawn {drawn[0]:.2f} x {drawn[1]:.2f} um, by formula "
+              f"{sizing.array_box_um(rows, columns)[0]:.2f} x {sizing.array_box_um(rows, columns)[1]:.2f} um")
+        assert sizing.array_box_um(rows, columns) == pytest.approx(drawn, abs=1e-3)
+
+
+def test_smallest_shapes_both_orders(tables):
+    sizes = sizing.shapes()
+    for rows, columns in ((3, 4), (4, 3), (2, 6), (6, 2)):
+        assert sizes[12][2] <= sizing.array_box_um(rows, columns)[0] * sizing.array_box_um(rows, columns)[1]
+
+    # the smallest array that holds the ripple, whichever comes first
+    needed = sizing.load_shape_for(6.25e6, tables, list(sizing.CROSSINGS), sizes)
+    bigger = {units: shape for units, shape in sizes.items() if units * sizing.LOAD_ARRAYS >= 4 * 21}
+    cases = [{21: (7, 3, 100.0), 24: (4, 6, 90.0)}, {24: (4, 6, 90.0), 21: (7, 3, 100.0)}]
+    for case in cases:
+        assert sizing.load_shape_for(6.25e6, tables, list(sizing.CROSSINGS), case) == (90.0, (4, 6))
+    assert needed[0] == min(shape[2] for shape in bigger.values())
+    assert sizing.load_shape_for(6.25e6, tables, list(sizing.CROSSINGS), {2: (1, 2, 1.0)}) is None
 
 
 # broken tables
@@ -217,7 +277,7 @@ def rejected(switch, capstack, words):
 def test_tables_read_whole(tmp_path):
     switch, capstack = copy_tables(tmp_path)
     tables = sizing.load_tables(switch, capstack)
-    assert len(tables.switches) == 45 and len(tables.capstack) == 17
+    assert len(tables.switches) == 45 and len(tables.capstack) == 30
 
 
 def test_missing_corner_is_rejected(tmp_path):
