@@ -34,7 +34,7 @@ S8      nfet_01v8  25.8 um    5        5.16    phase 2, source at VOUT
 
 Every switch has L = 0.15 um, and its fingers follow ``Switch.sized``. The widths are shared in proportion to sqrt(rho / D) at ss_125, the corner at which switches shared that way are weakest. S5 is held off in this release and is drawn at S4's width until the 1/4X mode is sized.
 
-Each capacitor is an array of units as in ``capstack_power``, whose 4 x 4 units give the capacitance of one unit. An array of r x c units takes the units' own extent plus 4.42 um in x and 4.53 um in y for its rings and bands, which a test checks against three drawn arrays. Both flying capacitors of a cell take the same array, so C2 at 1.2 V holds about 7 % more than C1 at 0.6 V.
+Each capacitor is an array of units as in ``capstack_power``, whose 4 x 4 units give the capacitance of one unit. An array of r x c units takes the units' own extent plus 4.42 um in x and 4.53 um in y for its rings and bands, which a test checks against three drawn arrays. Both flying capacitors of a cell take the same array, so C2 at 1.2 V holds about 7 % more than C1 at 0.6 V. C_L is split into four arrays, one beside each cell, because the compute budget page asks for arrays of about the size of ``capstack_power`` in the extracted converter. The plan places one C_L between the cells, and the floorplan will settle it.
 
 Figures at every corner
 -----------------------
@@ -125,7 +125,7 @@ Conduction takes R_out I_out^2 = 72.12 Ohm x (0.5 mA)^2 = 18.03 uW of the 300.0 
 Search
 ------
 
-The code tries every nominal clock from 4 MHz to 20 MHz in steps of 0.25 MHz, every flying capacitor from 8 to 40 units and every total switch width per cell from 40 um to 400 um in steps of 5 um. Each count of units takes its smallest array of 2 to 8 rows and columns, and each width is rounded to 0.1 um. For each clock, C_L takes the smallest array whose four copies hold the ripple within 20 mV at the slowest clock at every corner and crossing. A design is kept when it meets every design target:
+The code tries every nominal clock from 4 MHz to 20 MHz in steps of 0.25 MHz, every flying capacitor from 8 to 40 units that an array of 2 to 8 rows and columns can hold (18 of the 33 counts), and every total switch width per cell from 40 um to 400 um in steps of 5 um. Each count of units takes its smallest array, and each width is rounded to 0.1 um. For each clock, C_L takes the smallest array whose four copies hold the ripple within 20 mV at the slowest clock at every corner and crossing. A design is kept when it meets every design target:
 
 ====================  =================================  ===========================================
 Target                Where                              Row it keeps margin to
@@ -138,37 +138,13 @@ Efficiency >= 58 %    fastest clock, every corner        b, at least 55 %
 Area <= 0.27 mm2      the design                         e, at most 0.3 mm2
 ====================  =================================  ===========================================
 
-Of the kept designs, the code picks the one whose lowest efficiency over the 15 corners and the three clocks (slowest, nominal and fastest) is highest, and the smaller area breaks a tie. On the committed tables 4262 of 85410 designs are kept. The code stops with an error that names the culprit when a table lacks a row or a column, or holds a figure that is not a positive number. It never guesses a capacitor figure.
+Of the kept designs, the code picks the one whose lowest efficiency over the 15 corners and the three clocks (slowest, nominal and fastest) is highest, and the smaller area breaks a tie. On the committed tables 4262 of 85410 designs are kept. When none is, the code names each target whose best figure still misses among the designs that meet all the others. The code stops with an error that names the culprit when a table lacks a row or a column, or holds a figure that is not a positive number. It never guesses a capacitor figure.
 
 Quarter-width fault
 -------------------
 
 The code quarters each switch in turn at tt, 27 C, and S2 lowers VOUT most, as the plan expects. With S2 at 11.225 um in every cell, VOUT at 1.8 V is as below, from ``make sizing``. The last column gives the fastest clock of the spread, in steps of 0.01 f, at which VOUT is still below row a's 0.54 V.
 
-======  =====  =====  =====  =====  ======  ============  ============  ============  ======
-Corner         R_SSL  R_FSL  R_cap  R_out  VOUT    VOUT, 1.62 V  Eff. slowest  Eff. fastest  Ripple
-=============  =====  =====  =====  =====  ======  ============  ============  ============  ======
-tt_27          69.2   43.3   2.98   83.2   0.5584  0.4949        74.4          70.5          18.6
-tt_n40         68.4   44.3   3.00   83.2   0.5584  0.4914        74.5          70.6          18.3
-tt_125         70.6   44.6   2.93   85.1   0.5574  0.4949        73.4          69.7          19.2
-ss_27          69.1   48.9   2.98   86.4   0.5568  0.4917        74.3          70.4          18.6
-ss_n40         68.4   51.2   3.00   87.2   0.5564  0.4843        74.3          70.4          18.3
-ss_125         70.5   50.2   2.94   88.3   0.5559  0.4924        73.9          70.0          19.1
-ff_27          69.3   38.4   2.97   80.7   0.5597  0.4973        74.4          70.6          18.7
-ff_n40         68.5   37.2   3.00   79.4   0.5603  0.4964        74.6          70.8          18.4
-ff_125         70.7   40.7   2.93   83.1   0.5585  0.4966        69.9          66.6          19.2
-sf_27          68.9   45.1   2.99   84.1   0.5580  0.4935        74.3          70.5          18.5
-sf_n40         68.2   51.3   3.01   87.2   0.5564  0.4769        74.2          70.3          18.2
-sf_125         70.2   44.7   2.95   84.9   0.5576  0.4951        73.9          70.1          19.0
-fs_27          69.5   42.9   2.97   83.3   0.5583  0.4949        74.3          70.5          18.8
-fs_n40         68.7   42.0   2.99   82.1   0.5589  0.4940        74.5          70.7          18.4
-fs_125         71.1   45.3   2.92   85.9   0.5570  0.4942        72.4          68.7          19.4
-ss_n40_caplow  70.0   51.2   3.13   88.6   0.5557  ..            74.2          70.4          18.7
-ss_125_caplow  72.2   50.2   3.07   89.7   0.5551  ..            73.8          70.0          19.6
-fs_125_caplow  72.9   45.3   3.05   87.5   0.5563  ..            72.3          68.7          19.9
-=============  =====  =====  =====  =====  ======  ============  ============  ============  ======
-
-S2 ['ss_n40', 'sf_n40'] {'ss_27': 0.81}
 ======  =============  =============  =============  ============
 Corner  Slowest clock  Nominal clock  Fastest clock  Below 0.54 V
 ======  =============  =============  =============  ============
@@ -189,7 +165,7 @@ fs_n40  0.5453         0.5493         0.5516         no
 fs_125  0.5465         0.5509         0.5535         no
 ======  =============  =============  =============  ============
 
-ss_n40 and sf_n40 fall below 0.54 V at every clock within the spread, so the fault is predicted to be caught there. ss_27 catches it only with a clock at 0.81 f or slower. The wider switches of this point leave S2's quarter a smaller share of R_out than in the plan, where the fault failed at four cold corners. The fault entry itself needs the converter cell and the bench steady, and stands in ``signoff/pending`` until they exist.
+ss_n40 and sf_n40 fall below 0.54 V at every clock within the spread, so the fault is predicted to be caught there. ss_27 catches it only with a clock at 0.81 f or slower. The fault entry itself needs the converter cell and the bench steady, and stands in ``signoff/pending`` until they exist.
 
 Characterisation tables
 -----------------------
@@ -216,4 +192,5 @@ Known limits
 - The area allowances for wiring, drivers and logic stand until the floorplan exists. The clock budget covers the phase source only, and no term counts the cells' non-overlap generators yet.
 - The driver leakage is an estimate (18.0 uW of the 22.6 uW at ff_125 with the fastest clock). The plan's one run of switches and drivers drew about 29 uW at about 130 um of switch per cell.
 - S6's off-state leakage is bounded by the case with its source at 0, since its gate is 0.6 V below its source when it is off.
+- The unit's capacitance comes from the 4 x 4 array. A 6 x 3 array has 0.2 % less MOS gate per unit, which would take 0.06 mV off VOUT at ss_125_caplow (0.07 mV above its target). Neither the 6 x 3 nor the 7 x 3 array has been through drc, lvs or bench capstack yet.
 - S7 and S8 have odd finger counts (3 and 5), which no library switch has yet. ``Switch.sized`` draws them, and the cell's drc and lvs will be their first check.

@@ -220,7 +220,8 @@ class Mirror(OneKind):
 
 # switch_n16 serves S3, S6 and S8 and switch_p34 serves S2 at the first plan's sizes; switch_n10 and switch_p39 are
 # the smallest nfet and the largest pfet switch of the plan's sizing point (S7 and S2)
-# capstack_power is one flying capacitor of one converter cell; capstack_matched is the front end's MiM array
+# capstack_power is the characterised unit array that the converter's capacitors are sized from; capstack_matched is
+# the front end's MiM array
 # the pairs suit an amplifier on the 0.47 V to 0.66 V rail, and the mirrors the clock bias at 1 uA
 CELLS = {
     cell.name: cell

@@ -279,6 +279,26 @@ def shortfalls(vout_slow, ripple_slow, efficiency_fast, area):
     return [words[target] for target, missed_it in missed.items() if missed_it]
 
 
+# +1 where a higher figure is better
+TARGET_SENSE = {"vout": 1, "ripple": -1, "efficiency": 1, "area": -1}
+
+
+def binding(nearest):
+    """Words for each target whose best figure, with every other target met, still misses it."""
+    words = {
+        "vout": lambda value: f"the highest VOUT at the slowest clock is {value:.4f} V, below {VOUT_LEAST} V",
+        "ripple": lambda value: f"the least ripple at the slowest clock is {1000 * value:.2f} mV, above {1000 * RIPPLE_MOST:g} mV",
+        "efficiency": lambda value: f"the best efficiency at the fastest clock is {100 * value:.2f} %, below {100 * EFFICIENCY_LEAST:g} %",
+        "area": lambda value: f"the least area is {value / 1e6:.4f} mm2, above {AREA_MOST_UM2 / 1e6:g} mm2",
+    }
+    limits = {"vout": VOUT_LEAST, "ripple": RIPPLE_MOST, "efficiency": EFFICIENCY_LEAST, "area": AREA_MOST_UM2}
+    missing = [words[target](value) for target, value in nearest.items()
+               if TARGET_SENSE[target] * value < TARGET_SENSE[target] * limits[target]]
+    if not missing:
+        return "No design meets every target but one, or the targets miss only jointly."
+    return "With every other target met, " + "; ".join(missing) + "."
+
+
 def best(objectives, feasible, areas):
     """Index of the feasible design of the highest objective, the smaller area breaking a tie; None when none is."""
     candidates = np.flatnonzero(feasible)
@@ -364,10 +384,11 @@ def search(tables):
     fly = np.array([flying[index][0] for index in fly_index])[:, None]
     fly_area = np.array([flying[index][1][2] for index in fly_index])
     count = FREQUENCIES_MHZ.size * fly.size
-    print(f"searching {count} designs ({len(flying)} flying capacitor sizes) at {len(tables.corners)} corners", flush=True)
+    print(f"searching {count} designs ({len(flying)} flying capacitor sizes) at {len(tables.corners)} corners and "
+          f"{len(CROSSINGS)} crossings", flush=True)
 
     # one clock at a time, each against every capacitor and width
-    chosen, closest, feasible_count = None, None, 0
+    chosen, nearest, feasible_count = None, {}, 0
     for megahertz in FREQUENCIES_MHZ:
         speeds = clocks(megahertz * 1e6)
         share, sizing_corner = shares(tables, megahertz * 1e6)
@@ -384,21 +405,28 @@ def search(tables):
                                         fast["efficiency"]]).min(axis=1)
         areas = area_um2(fly_area, load_area, {name: width[:, 0] for name, width in widths.items()})
         ripple = np.broadcast_to(slow["ripple"], slow["vout"].shape)
-        feasible = ~np.logical_or.reduce(list(misses(slow["vout"], ripple, fast["efficiency"], areas).values()))
+        missed = misses(slow["vout"], ripple, fast["efficiency"], areas)
+        feasible = ~np.logical_or.reduce(list(missed.values()))
         feasible_count += int(feasible.sum())
         index = best(objectives, feasible, areas)
-        if index is not None and (chosen is None or objectives[index] > chosen[0]):
+        if index is not None and (chosen is None or (objectives[index], -areas[index]) > chosen[0]):
             rows, columns, _ = flying[fly_index[index]][1]
-            chosen = (objectives[index], Point(megahertz * 1e6, (rows, columns), load_shape,
-                                               {name: float(width[index, 0]) for name, width in widths.items()}, sizing_corner))
-        top = int(np.argmax(objectives))
-        if closest is None or objectives[top] > closest[0]:
-            closest = (objectives[top], shortfalls(slow["vout"][top], ripple[top], fast["efficiency"][top], areas[top]))
+            chosen = ((objectives[index], -areas[index]),
+                      Point(megahertz * 1e6, (rows, columns), load_shape,
+                            {name: float(width[index, 0]) for name, width in widths.items()}, sizing_corner))
+
+        # Keep each target's best figure among the designs that meet every other one, to name what binds.
+        figures = {"vout": slow["vout"].min(axis=1), "ripple": ripple.max(axis=1),
+                   "efficiency": fast["efficiency"].min(axis=1), "area": areas}
+        for target, sense in TARGET_SENSE.items():
+            others = ~np.logical_or.reduce([flags for other, flags in missed.items() if other != target])
+            if others.any():
+                value = sense * np.max(sense * figures[target][others])
+                if target not in nearest or sense * value > sense * nearest[target]:
+                    nearest[target] = float(value)
 
     if chosen is None:
-        words = "; ".join(closest[1]) if closest else "no C_L of the shapes holds the ripple"
-        raise SizingError(f"no design of the grid meets every target; the design of the best worst-corner efficiency "
-                          f"misses: {words}")
+        raise SizingError("no design of the grid meets every target. " + binding(nearest))
     print(f"{feasible_count} of {count} designs meet every target", flush=True)
     return chosen[1]
 

@@ -19,34 +19,22 @@ KIT_CORNER = ("ff_125", "ff", 125, 1.8)
 KIT_CELLS = {"n": "switch_n16", "p": "switch_p34"}
 
 # The "c" netlists hold the kit's devices with no wiring resistance, so their on-resistance agrees with the bare
-# devices to ngspice's precision. The bare devices carry no drain area, whose junction adds 7.7 pA/um to the nfet's
-# leakage at ff_125 at every drain voltage; the extracted areas on the bare lines give the table's figures. They also
-# lack the cells' wiring capacitance to the gate, which puts their gate charge 10 % below the table's, inside the
-# charge tolerance; the extracted "c" cells in place of the bare lines give it within 0.04 %. Every tolerance keeps
-# half and double out.
-RON_TOLERANCE = 0.01
-LEAK_TOLERANCE = 0.05
-CHARGE_TOLERANCE = 0.15
+# devices to ngspice's precision. The off fingers carry the cell's junction areas and the swung gates its wiring
+# capacitance, so leakage and gate charge agree as closely. Every tolerance keeps half and double out.
+KIT_TOLERANCE = 0.01
 KIT_PAIRS = {
-    "kit_ron_n0_ohm_um": ("ron_n0_ohm_um_c", RON_TOLERANCE),
-    "kit_ron_n3_ohm_um": ("ron_n3_ohm_um_c", RON_TOLERANCE),
-    "kit_ron_p1_ohm_um": ("ron_p1_ohm_um_c", RON_TOLERANCE),
-    "kit_ron_p2_ohm_um": ("ron_p2_ohm_um_c", RON_TOLERANCE),
-    "kit_qg_n_fc_um": ("qg_n_fc_um", CHARGE_TOLERANCE),
-    "kit_qg_p_fc_um": ("qg_p_fc_um", CHARGE_TOLERANCE),
-    "kit_leak_n_third_pa_um": ("leak_n_third_pa_um", LEAK_TOLERANCE),
-    "kit_leak_n_two_thirds_pa_um": ("leak_n_two_thirds_pa_um", LEAK_TOLERANCE),
-    "kit_leak_n_full_pa_um": ("leak_n_full_pa_um", LEAK_TOLERANCE),
-    "kit_leak_p_third_pa_um": ("leak_p_third_pa_um", LEAK_TOLERANCE),
-    "kit_leak_p_two_thirds_pa_um": ("leak_p_two_thirds_pa_um", LEAK_TOLERANCE),
-    "kit_leak_p_full_pa_um": ("leak_p_full_pa_um", LEAK_TOLERANCE),
-}
-
-# comparisons that miss their tolerance, each with its cause
-KIT_MISSES = {
-    "kit_leak_n_third_pa_um": "the bare nfet has no drain junction, whose 7.7 pA/um is 7.4 % of the table's leakage "
-                              "with vdd/3 across at ff_125; with the extracted areas on the bare lines the kit gives "
-                              "104.812 pA/um against the table's 104.812",
+    "kit_ron_n0_ohm_um": "ron_n0_ohm_um_c",
+    "kit_ron_n3_ohm_um": "ron_n3_ohm_um_c",
+    "kit_ron_p1_ohm_um": "ron_p1_ohm_um_c",
+    "kit_ron_p2_ohm_um": "ron_p2_ohm_um_c",
+    "kit_qg_n_fc_um": "qg_n_fc_um",
+    "kit_qg_p_fc_um": "qg_p_fc_um",
+    "kit_leak_n_third_pa_um": "leak_n_third_pa_um",
+    "kit_leak_n_two_thirds_pa_um": "leak_n_two_thirds_pa_um",
+    "kit_leak_n_full_pa_um": "leak_n_full_pa_um",
+    "kit_leak_p_third_pa_um": "leak_p_third_pa_um",
+    "kit_leak_p_two_thirds_pa_um": "leak_p_two_thirds_pa_um",
+    "kit_leak_p_full_pa_um": "leak_p_full_pa_um",
 }
 
 # the deck's instances, each named role_finger
@@ -153,14 +141,9 @@ def kit_reference(tables, column):
     return tables.switch(KIT_CORNER[0], str(KIT_CORNER[3]))[column]
 
 
-def kit_cases():
-    return [pytest.param(figure, marks=pytest.mark.xfail(strict=True, reason=KIT_MISSES[figure]))
-            if figure in KIT_MISSES else figure for figure in KIT_PAIRS]
-
-
-@pytest.mark.parametrize("figure", kit_cases())
+@pytest.mark.parametrize("figure", list(KIT_PAIRS))
 def test_table_matches_the_kit_devices(tables, kit_figures, figure):
-    column, tolerance = KIT_PAIRS[figure]
+    column, tolerance = KIT_PAIRS[figure], KIT_TOLERANCE
     table, kit = kit_reference(tables, column), kit_figures[figure]
     print(f"{figure} = {kit:.6g} from the kit's devices, {column} = {table:.6g} in the table at {KIT_CORNER[0]} "
           f"(ratio {kit / table:.4f}, tolerance {tolerance:.1%})")
@@ -169,7 +152,7 @@ def test_table_matches_the_kit_devices(tables, kit_figures, figure):
 
 @pytest.mark.parametrize("figure", list(KIT_PAIRS))
 def test_kit_tolerance_catches_a_factor_of_two(tables, kit_figures, figure):
-    column, tolerance = KIT_PAIRS[figure]
+    column, tolerance = KIT_PAIRS[figure], KIT_TOLERANCE
     table, kit = kit_reference(tables, column), kit_figures[figure]
     for wrong in (table / 2, table * 2):
         print(f"{figure} = {kit:.6g} against a wrong table figure of {wrong:.6g}")

@@ -160,7 +160,7 @@ def test_search_holds_efficiency_at_the_fastest_clock(tables, point):
     print(f"committed point with 2.4 times the bottom plate: {100 * clocks['nominal']['efficiency'].min():.2f} % at the "
           f"nominal clock, {100 * clocks['fastest']['efficiency'].min():.2f} % at the fastest")
     assert clocks["nominal"]["efficiency"].min() >= sizing.EFFICIENCY_LEAST > clocks["fastest"]["efficiency"].min()
-    with pytest.raises(sizing.SizingError, match="efficiency"):
+    with pytest.raises(sizing.SizingError, match=r"efficiency at the fastest clock is 57\.\d\d %, below 58 %"):
         sizing.search(lossy)
 
 
@@ -176,6 +176,28 @@ def test_search_holds_vout_and_ripple_at_a_crossing(tables):
     print(f"tt_27_caplow at 0.8: VOUT {slowest['vout'][index]:.4f} V, ripple {1000 * slowest['ripple'][index]:.2f} mV")
     assert sizing.worst(slowest["vout"], names) == ("tt_27_caplow", pytest.approx(slowest["vout"][index]))
     assert slowest["vout"][index] >= sizing.VOUT_LEAST and slowest["ripple"][index] <= sizing.RIPPLE_MOST
+
+
+def test_binding_targets_just_past():
+    inside = {"vout": 0.5551, "ripple": 19.99e-3, "efficiency": 0.5801, "area": 269999.0}
+    past = {"vout": 0.5549, "ripple": 20.01e-3, "efficiency": 0.5799, "area": 270001.0}
+    assert sizing.binding(inside).startswith("No design")
+    for target, value in past.items():
+        words = sizing.binding(dict(inside, **{target: value}))
+        print(f"{target} at {value}: {words}")
+        assert words.count(";") == 0 and words.startswith("With every other target met")
+        assert {"vout": "VOUT", "ripple": "ripple", "efficiency": "efficiency", "area": "area"}[target] in words
+
+
+def test_area_by_hand(point):
+    # eight flying arrays and four C_L arrays, 5 % for wiring, switches and drivers at 4 um2 per um, and the logic
+    fly = sizing.array_box_um(*point.fly_shape)
+    load = sizing.array_box_um(*point.load_shape)
+    width = sum(point.widths.values())
+    hand = (8 * fly[0] * fly[1] + 4 * load[0] * load[1]) * 1.05 + 4 * width * 1.5 * 4 + 10000
+    print(f"area: code {point.area_um2():.1f} um2, by hand {hand:.1f} um2 with {width:.1f} um of switch per cell")
+    assert point.area_um2() == pytest.approx(hand, rel=1e-6)
+    assert len(point.widths) == 8
 
 
 def test_committed_point_matches_its_tables(tables):
@@ -211,6 +233,20 @@ def test_quarter_width_names_the_costliest_switch(tables, point):
     assert name == min(costs, key=costs.get)
     assert faulted.widths[name] == point.widths[name] / 4
     assert within(float(vouts[1.0][tables.corners.index("tt_27")]), costs[name])
+
+    # the sweep spans the whole spread, and the catch is the one that the datasheet and pending list state
+    assert min(vouts) == pytest.approx(0.8) and max(vouts) == pytest.approx(1.2) and len(vouts) == 41
+    assert sizing.catching(vouts, tables.corners) == (["ss_n40", "sf_n40"], {"ss_27": 0.81})
+
+
+def test_summary_shows_the_binding_crossings(tables, point):
+    text = sizing.summary(point, tables)
+    slowest = sizing.evaluate(point, tables, names=list(CROSSINGS))["slowest"]
+    lowest = CROSSINGS[int(np.argmin(slowest["vout"]))]
+    highest = CROSSINGS[int(np.argmax(slowest["ripple"]))]
+    shown = [line.split()[0] for line in text.splitlines() if line.split() and line.split()[0] in CROSSINGS]
+    print(f"crossings shown: {shown}; lowest VOUT at {lowest}, highest ripple at {highest}")
+    assert set(shown) == {"ss_n40_caplow", "ss_125_caplow", lowest, highest}
 
 
 def test_catching_corners_both_orders():

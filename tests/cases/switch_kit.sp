@@ -45,59 +45,61 @@ xon_p2_6 drain_p2 0 source_p2 source_p2 sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
 xon_p2_7 drain_p2 0 source_p2 source_p2 sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
 xon_p2_8 drain_p2 0 source_p2 source_p2 sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
 
+* Give each off finger the junction areas that Magic extracts from the cell, since its drain junction leaks with the channel.
+
 * nfet off with vdd/3 across, gate, source and body at 0
 vleak_n_third leak_n_third 0 {vdd/3}
-xoff_n_third_1 leak_n_third 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
-xoff_n_third_2 leak_n_third 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
-xoff_n_third_3 leak_n_third 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
-xoff_n_third_4 leak_n_third 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xoff_n_third_1 leak_n_third 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 pd=4.33 as=0.66 ps=4.33
+xoff_n_third_2 leak_n_third 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.24 pd=8.62 as=0.66 ps=4.33
+xoff_n_third_3 leak_n_third 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 pd=4.33 as=0.66 ps=4.33
+xoff_n_third_4 leak_n_third 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.24 pd=8.62 as=0.66 ps=4.33
 
 * nfet off with 2vdd/3 across, gate, source and body at 0
 vleak_n_two_thirds leak_n_two_thirds 0 {2*vdd/3}
-xoff_n_two_thirds_1 leak_n_two_thirds 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
-xoff_n_two_thirds_2 leak_n_two_thirds 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
-xoff_n_two_thirds_3 leak_n_two_thirds 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
-xoff_n_two_thirds_4 leak_n_two_thirds 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xoff_n_two_thirds_1 leak_n_two_thirds 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 pd=4.33 as=0.66 ps=4.33
+xoff_n_two_thirds_2 leak_n_two_thirds 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.24 pd=8.62 as=0.66 ps=4.33
+xoff_n_two_thirds_3 leak_n_two_thirds 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 pd=4.33 as=0.66 ps=4.33
+xoff_n_two_thirds_4 leak_n_two_thirds 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.24 pd=8.62 as=0.66 ps=4.33
 
 * nfet off with vdd across, gate, source and body at 0
 vleak_n_full leak_n_full 0 {vdd}
-xoff_n_full_1 leak_n_full 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
-xoff_n_full_2 leak_n_full 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
-xoff_n_full_3 leak_n_full 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
-xoff_n_full_4 leak_n_full 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xoff_n_full_1 leak_n_full 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 pd=4.33 as=0.66 ps=4.33
+xoff_n_full_2 leak_n_full 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.24 pd=8.62 as=0.66 ps=4.33
+xoff_n_full_3 leak_n_full 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 pd=4.33 as=0.66 ps=4.33
+xoff_n_full_4 leak_n_full 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.24 pd=8.62 as=0.66 ps=4.33
 
 * pfet off with vdd/3 across, gate, source and well at vdd
 vleak_p_third leak_p_third 0 {2*vdd/3}
-xoff_p_third_1 leak_p_third supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_third_2 leak_p_third supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_third_3 leak_p_third supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_third_4 leak_p_third supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_third_5 leak_p_third supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_third_6 leak_p_third supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_third_7 leak_p_third supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_third_8 leak_p_third supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
+xoff_p_third_1 leak_p_third supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=0.70125 pd=4.58 as=0.70125 ps=4.58
+xoff_p_third_2 leak_p_third supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=0.70125 pd=4.58 as=0.70125 ps=4.58
+xoff_p_third_3 leak_p_third supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=0.70125 pd=4.58 as=0.70125 ps=4.58
+xoff_p_third_4 leak_p_third supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=1.3175 pd=9.12 as=0.70125 ps=4.58
+xoff_p_third_5 leak_p_third supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=0.70125 pd=4.58 as=0.70125 ps=4.58
+xoff_p_third_6 leak_p_third supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=1.3175 pd=9.12 as=0.70125 ps=4.58
+xoff_p_third_7 leak_p_third supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=0.70125 pd=4.58 as=0.70125 ps=4.58
+xoff_p_third_8 leak_p_third supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=0.70125 pd=4.58 as=0.70125 ps=4.58
 
 * pfet off with 2vdd/3 across, gate, source and well at vdd
 vleak_p_two_thirds leak_p_two_thirds 0 {vdd/3}
-xoff_p_two_thirds_1 leak_p_two_thirds supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_two_thirds_2 leak_p_two_thirds supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_two_thirds_3 leak_p_two_thirds supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_two_thirds_4 leak_p_two_thirds supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_two_thirds_5 leak_p_two_thirds supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_two_thirds_6 leak_p_two_thirds supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_two_thirds_7 leak_p_two_thirds supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_two_thirds_8 leak_p_two_thirds supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
+xoff_p_two_thirds_1 leak_p_two_thirds supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=0.70125 pd=4.58 as=0.70125 ps=4.58
+xoff_p_two_thirds_2 leak_p_two_thirds supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=0.70125 pd=4.58 as=0.70125 ps=4.58
+xoff_p_two_thirds_3 leak_p_two_thirds supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=0.70125 pd=4.58 as=0.70125 ps=4.58
+xoff_p_two_thirds_4 leak_p_two_thirds supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=1.3175 pd=9.12 as=0.70125 ps=4.58
+xoff_p_two_thirds_5 leak_p_two_thirds supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=0.70125 pd=4.58 as=0.70125 ps=4.58
+xoff_p_two_thirds_6 leak_p_two_thirds supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=1.3175 pd=9.12 as=0.70125 ps=4.58
+xoff_p_two_thirds_7 leak_p_two_thirds supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=0.70125 pd=4.58 as=0.70125 ps=4.58
+xoff_p_two_thirds_8 leak_p_two_thirds supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=0.70125 pd=4.58 as=0.70125 ps=4.58
 
 * pfet off with vdd across, gate, source and well at vdd
 vleak_p_full leak_p_full 0 0
-xoff_p_full_1 leak_p_full supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_full_2 leak_p_full supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_full_3 leak_p_full supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_full_4 leak_p_full supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_full_5 leak_p_full supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_full_6 leak_p_full supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_full_7 leak_p_full supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
-xoff_p_full_8 leak_p_full supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
+xoff_p_full_1 leak_p_full supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=0.70125 pd=4.58 as=0.70125 ps=4.58
+xoff_p_full_2 leak_p_full supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=0.70125 pd=4.58 as=0.70125 ps=4.58
+xoff_p_full_3 leak_p_full supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=0.70125 pd=4.58 as=0.70125 ps=4.58
+xoff_p_full_4 leak_p_full supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=1.3175 pd=9.12 as=0.70125 ps=4.58
+xoff_p_full_5 leak_p_full supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=0.70125 pd=4.58 as=0.70125 ps=4.58
+xoff_p_full_6 leak_p_full supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=1.3175 pd=9.12 as=0.70125 ps=4.58
+xoff_p_full_7 leak_p_full supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=0.70125 pd=4.58 as=0.70125 ps=4.58
+xoff_p_full_8 leak_p_full supply supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=0.70125 pd=4.58 as=0.70125 ps=4.58
 
 * nfet gate swung from 0 to vdd in 100 ps, drain, source and body at 0
 vswing_n swing_n 0 pwl(0 0 0.1n 0 0.2n {vdd})
@@ -116,6 +118,10 @@ xcharge_p_5 supply swing_p supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
 xcharge_p_6 supply swing_p supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
 xcharge_p_7 supply swing_p supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
 xcharge_p_8 supply swing_p supply supply sky130_fd_pr__pfet_01v8 w=4.25 l=0.15
+
+* Add each cell's gate wiring capacitance as Magic extracts it with "c", since the bare devices have none.
+cwire_n swing_n 0 2.488f
+cwire_p swing_p supply 4.299f
 
 * figures per width, from the operating point and then the swing
 .control

@@ -12,7 +12,7 @@ Every device is drawn by the kit's own Magic generators from a Tcl script that s
 | switch_p34 | pfet_01v8, 8 fingers of 4.25 um, L = 0.15 um | 34 um | D G S B | n+ tap ring in the n-well, on B | S2, the weakest switch, because its gate drive is only 2VIN/3 |
 | switch_n10 | nfet_01v8, 2 fingers of 5 um, L = 0.15 um | 10 um | D G S B | p+ tap ring in the substrate, on B | shows the converter's smallest nfet size (S7) |
 | switch_p39 | pfet_01v8, 10 fingers of 3.9 um, L = 0.15 um | 39 um | D G S B | n+ tap ring in the n-well, on B | shows the converter's largest pfet size (S2) |
-| capstack_power | 4 x 4 cap_mim_m3_1 of 30 um over 8 pfet_01v8 MOS capacitors (W = 123 um, L = 14.42 um) | 138 pF at 0.6 V | TOP BOT SUB | n+ ring of the n-well on BOT, p+ ring on SUB | one flying capacitor (C1 or C2) of a converter cell. C_L is to be built from arrays of about this size. |
+| capstack_power | 4 x 4 cap_mim_m3_1 of 30 um over 8 pfet_01v8 MOS capacitors (W = 123 um, L = 14.42 um) | 138 pF at 0.6 V | TOP BOT SUB | n+ ring of the n-well on BOT, p+ ring on SUB | the characterised array of the converter's capacitors. The sizing builds each flying capacitor from 6 x 3 of its units and C_L from four arrays of 7 x 3. |
 | capstack_matched | 4 x 4 cap_mim_m3_1 of 10 um in a ring of 20 dummies on BOT, over the n-well | 3.56 pF | TOP BOT SUB | n+ ring of the n-well on BOT, p+ ring on SUB | MiM array with dummies for the front end's matched capacitors |
 | pair_n32 | two nfet_01v8 of 8 fingers of 4 um, L = 1 um, in ABBAABBA with end dummies | 32 um each | D1 D2 G1 G2 S B | p+ tap ring in the substrate, on B | input pair of the front end's amplifier at the rail's low end of 0.47 V |
 | pair_p192 | two pfet_01v8 of 24 fingers of 8 um, L = 0.3 um, in ABBA six times with end dummies | 192 um each | D1 D2 G1 G2 S B | n+ tap ring in the n-well, on B | input pair of the front end's amplifier, which suits only the rail's 0.66 V end |
