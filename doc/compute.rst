@@ -180,6 +180,9 @@ The runs below were made on 2026-12-21 on all eight cores, with the cells built.
    * - ``python -m skitile.sizing --check``
      - 0.75 s wall
      - the search over 85410 designs and the summary, which ``make test`` runs before pytest
+   * - ``bash .ci/run`` on a fresh clone
+     - 3 min 58 s wall (9 min 10 s user)
+     - with an empty HOME and CI=true, at commit 074e9c2, beside the shared folder. pytest took 133 s of it (357 passed, 1 listed miss), against 100 s before the sizing, and ``signoff run`` ended SIGNOFF OPEN with spec 68 s and pex 32 s.
 
 Estimate for the extracted converter
 ------------------------------------
