@@ -267,18 +267,6 @@ def misses(vout_slow, ripple_slow, efficiency_fast, area):
     }
 
 
-def shortfalls(vout_slow, ripple_slow, efficiency_fast, area):
-    """The design targets that one design misses, each with its worst value; each figure is over corners."""
-    missed = misses(vout_slow, ripple_slow, efficiency_fast, area)
-    words = {
-        "vout": f"VOUT {np.min(vout_slow):.4f} V at the slowest clock, below {VOUT_LEAST} V",
-        "ripple": f"ripple {1000 * np.max(ripple_slow):.2f} mV at the slowest clock, above {1000 * RIPPLE_MOST:g} mV",
-        "efficiency": f"efficiency {100 * np.min(efficiency_fast):.2f} % at the fastest clock, below {100 * EFFICIENCY_LEAST:g} %",
-        "area": f"area {float(area) / 1e6:.4f} mm2, above {AREA_MOST_UM2 / 1e6:g} mm2",
-    }
-    return [words[target] for target, missed_it in missed.items() if missed_it]
-
-
 # +1 where a higher figure is better
 TARGET_SENSE = {"vout": 1, "ripple": -1, "efficiency": 1, "area": -1}
 

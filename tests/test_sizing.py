@@ -126,8 +126,6 @@ def test_each_target_just_past():
         missed = sizing.misses(figures["vout"], figures["ripple"], figures["efficiency"], figures["area"])
         print(f"{target} at {value}: misses {[name for name, flag in missed.items() if flag.any()]}")
         assert [name for name, flag in missed.items() if flag.any()] == [target]
-        words = sizing.shortfalls(figures["vout"][0], figures["ripple"][0], figures["efficiency"][0], figures["area"][0])
-        assert len(words) == 1 and words[0].split()[0].lower() == target
 
 
 def test_worst_pick_both_orders():
@@ -213,7 +211,8 @@ def test_point_meets_every_target(tables, point):
     fastest = sizing.evaluate(point, tables)["fastest"]
     area = point.area_um2()
     ripple = np.broadcast_to(everywhere["slowest"]["ripple"], (len(names),))
-    assert sizing.shortfalls(everywhere["slowest"]["vout"], ripple, fastest["efficiency"], area) == []
+    missed = sizing.misses(everywhere["slowest"]["vout"], ripple, fastest["efficiency"], area)
+    assert not any(missed.values()), missed
 
     # the crossings of slow transistors and low capacitance keep VOUT and ripple too
     for name in CROSSINGS:
