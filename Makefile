@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all build test pytest signoff characterise sizing check-rings timing-capstack survey-matched clock-ring-stopped clean
+.PHONY: all build test pytest signoff characterise characterise-cell sizing trace cell-stiff-output check-rings timing-capstack survey-matched clock-ring-stopped clean
 
 all: build sizing
 
@@ -37,9 +37,17 @@ signoff: build
 characterise: build
 	$(PYTHON) -m skitile.characterise
 
+# remake the converter cell's table of skitile/data at the design point's slowest clock, about 80 s on 8 cores
+characterise-cell: build
+	$(PYTHON) -m skitile.characterise --cell
+
 # pick the converter's design point from those tables, write skitile/data/design_point.toml and print the summary
 sizing: $(VENV)/ready
 	$(PYTHON) -m skitile.sizing
+
+# list every device of the converter cell with the library cell that holds it
+trace: $(VENV)/ready
+	$(PYTHON) -m skitile.trace
 
 check-rings: build
 	$(PYTHON) -m skitile.ringcheck
@@ -94,6 +102,20 @@ clock-ring-stopped:
 	    echo "$$run: $$(grep -E '^(start|end)_(p1|n1) = |^(diff_max|diff_min|edges|freq_mhz) = |^Transient analysis time' $(RING)/$$run.log | tr -s ' ' | paste -sd ';')"; \
 	  done; \
 	done
+
+# the converter cell's schematic at tt, 27 C with VOUT held at 0.56 V and 0.58 V by a source
+STIFF := build/studies/cell_stiff_output
+cell-stiff-output: build
+	@test -f $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice || { echo "PDK_ROOT='$(PDK_ROOT)' holds no sky130A model library"; exit 1; }
+	rm -rf $(STIFF) && mkdir -p $(STIFF)
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $(STIFF)/.spiceinit
+	{ sed -n 1p benches/studies/cell_stiff_output.sp; \
+	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; echo ".temp 27"; \
+	  echo ".include $(CURDIR)/build/spice/converter_cell.spice"; \
+	  sed 1d benches/studies/cell_stiff_output.sp; } > $(STIFF)/cell_stiff_output.sp
+	(cd $(STIFF) && ngspice -b cell_stiff_output.sp > run.log 2>&1) || { echo "ngspice failed, see $(STIFF)/run.log"; exit 1; }
+	@grep -q '^at 0.58 V: output_ua = ' $(STIFF)/run.log || { echo "no output current in $(STIFF)/run.log"; exit 1; }
+	@grep '^at 0\.5[68] V: ' $(STIFF)/run.log
 
 clean:
 	rm -rf build

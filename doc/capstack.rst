@@ -50,7 +50,7 @@ capstack_power     4 x 4  30 um     off      on   8 of W 123 um   130.12 x 127.5
 capstack_matched   4 x 4  10 um     20       off  none            76.32 x 71.53 um    "c"
 =================  =====  ========  =======  ===  ==============  ==================  ==========
 
-``capstack_power`` is the array whose figures the converter's sizing reads. The sizing draws each flying capacitor (C1 or C2) as 6 x 3 of its units and C_L as four arrays of 7 x 3 (the converter sizing datasheet). ``capstack_matched`` is a MiM array with dummies for the front end's matched capacitors. Both pass drc, lvs and pex in ``signoff run``, and ``make check-rings`` checks both rings of each.
+``capstack_power`` is the array whose figures the converter's sizing reads. The sizing draws each flying capacitor (C1 or C2) as 5 x 5 of its units (``capstack_fly``) and C_L as four arrays of 4 x 2 (``capstack_load``), the converter sizing datasheet. ``capstack_matched`` is a MiM array with dummies for the front end's matched capacitors. Both pass drc, lvs and pex in ``signoff run``, and ``make check-rings`` checks both rings of each.
 
 Figures
 -------

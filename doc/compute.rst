@@ -184,10 +184,37 @@ The runs below were made on 2026-12-21 on all eight cores, with the cells built.
      - 3 min 58 s wall (9 min 10 s user)
      - with an empty HOME and CI=true, at commit 074e9c2, beside the shared folder. pytest took 133 s of it (357 passed, 1 listed miss), against 100 s before the sizing, and ``signoff run`` ended SIGNOFF OPEN with spec 68 s and pex 32 s.
 
+Converter cell
+--------------
+
+The runs below were made on 2026-12-22 on an 8-core machine, with the converter cell's schematic at the design point of 4.5 MHz. One run of bench cell simulates six periods, 1.33 us, of which three are measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - What
+     - Time
+     - Run
+   * - one run of bench cell on the schematic
+     - 29.5 s wall (29.8 s user)
+     - ``/usr/bin/time signoff sim signoff/skitile.toml cell --schematic --corner tt_27 -j 1``, with signoff's set-up and the post script
+   * - bench cell at the 15 corners
+     - 57.2 s wall (6 min 39 s user)
+     - ``signoff sim signoff/skitile.toml cell --schematic`` with all 15 corners named and 8 runs at a time
+   * - ``make characterise-cell``
+     - 2 min 15 s wall (16 min 18 s user)
+     - ``/usr/bin/time make characterise-cell``, 30 runs at 3.6 MHz. The table came out byte-identical to the committed one.
+   * - ``make cell-stiff-output``
+     - 1 min 21 s wall
+     - two runs of eight periods, one ngspice thread
+
+One schematic run of one cell takes 0.5 CPU minutes. The plan budgets 2 CPU minutes for one steady run of the extracted 4-cell converter over a 0.6 us window, which holds four cells, their wiring and the phase source, so this run does not test that budget. ``signoff run`` runs bench cell at the three corners of the cell's rows, about 30 s of wall time in its spec group.
+
 Estimate for the extracted converter
 ------------------------------------
 
-Nothing of the converter is built yet, so this is the architecture's estimate (section 7), not a measurement of this project. It rests on a proxy of the power stage: 12 capacitor-stack arrays of 138 pF with 72 switch_n16 on one shared ground, extracted with "rc". The proxy took 10.7 minutes and 1.95 GB to extract, with 46,948 resistors, and 1 us with every gate toggling at 10 MHz took 123 s with KLU and 409 s with ngspice's default solver.
+The 4-cell converter is not built yet, so this is the architecture's estimate (section 7), not a measurement of this project. It rests on a proxy of the power stage: 12 capacitor-stack arrays of 138 pF with 72 switch_n16 on one shared ground, extracted with "rc". The proxy took 10.7 minutes and 1.95 GB to extract, with 46,948 resistors, and 1 us with every gate toggling at 10 MHz took 123 s with KLU and 409 s with ngspice's default solver.
 
 .. list-table::
    :header-rows: 1

@@ -21,12 +21,12 @@ The plan of the converter and the front end was reviewed before any design work,
      - Under the open-finger fault LVS fails, so inner nets lose their names, and a bench that probes them is void.
      - high
      - Benches probe only ports and top-cell labels. Every flying-capacitor node, switch gate and phase net is labelled in the converter's top cell.
-     - Not built yet (``plan:fault:open_cap_finger_vout``). The switches already label every port on metal in the top cell (``tests/test_switch.py``).
+     - Not built yet (``plan:fault:open_cap_finger_vout``). The switches already label every port on metal in the top cell (``tests/test_switch.py``). The converter cell's schematic names every flying-capacitor node, switch gate and phase net (C1T to C2B, G1 to G8, P1 to P2B), which the labels of its layout will carry.
    * - 3
      - The ripple formula I/(4 f C_L) reads low. With 50 % duty the survey gives about twice as much ripple.
      - high
      - Cells 90 degrees apart with phase 1 lasting 0.6 of the period (5/8 in the first plan, see case 16), and C_L sized from 0.135 I/(f C_L) at the slowest clock.
-     - The sizing code sizes C_L from 0.135 I/(f C_L) at the slowest clock (the converter sizing datasheet). ``tests/test_sizing.py`` holds the formula within 5 % of the survey's 22 mV at 300 pF and 10 MHz, and rejects a design 0.01 mV past the 20 mV target. Row c of bench steady is pending (``skitile:spec:c_ripple``).
+     - The converter cell's bench measures one cell's ripple at every corner and crossing at the slowest clock, and the sizing code sizes C_L from a quarter of it, 0.0360 I/(f C_L) at the worst record (the converter cell datasheet). ``tests/test_sizing.py`` checks that factor by hand from the cell's table, and rejects a design 0.01 mV past the 20 mV target. Row c of bench steady is pending (``skitile:spec:c_ripple``).
    * - 4
      - The compute budget of a whole sign-off run does not close.
      - high
@@ -41,7 +41,7 @@ The plan of the converter and the front end was reviewed before any design work,
      - The quarter-width fault passes at tt, 27 C. Its catch rests on the cold corners, and one faulted copy alone never fails row a.
      - medium
      - The sizing code predicts the faulted VOUT at every corner. The fault is planted in the cell design, and the one-copy reading is a recorded study.
-     - The sizing code predicts that S2 at a quarter of its width falls below 0.54 V at ss_n40 and sf_n40 at every clock of the 20 % spread, and at ss_27 with a clock at 0.81 f or slower (the converter sizing datasheet). ``tests/test_sizing.py`` checks that it quarters the costliest switch. The fault entry needs the converter cell (``plan:fault:quarter_width_switch``).
+     - The sizing code predicts that S2 at a quarter of its width falls below 0.54 V at ss_n40 and sf_n40 at every clock of the 20 % spread, and at no other corner (the converter sizing datasheet). ``tests/test_sizing.py`` checks that it quarters the costliest switch. The fault entry needs the converter cell (``plan:fault:quarter_width_switch``).
    * - 7
      - At VIN = 1.62 V S2's weak drive pulls VOUT down to about 0.47 V at cold corners, below the front end's planned rail.
      - medium
@@ -51,12 +51,12 @@ The plan of the converter and the front end was reviewed before any design work,
      - Leakage at 125 C (160 nA/um of pfet) was missing from the efficiency budget.
      - medium
      - Leakage per corner in the sizing code, and L = 0.25 um or more for drivers, logic and ring devices.
-     - The sizing code takes each corner's off-state leakage per width at VIN/3, 2VIN/3 and VIN from the switch table, 22.6 uW in all at ff_125 with the fastest clock, and ``tests/test_sizing.py`` sums it by hand there. Row b at ff_125 waits for the bench steady (``skitile:spec:b_efficiency``).
+     - The sizing code takes each corner's off-state leakage per width at VIN/3, 2VIN/3 and VIN from the switch table, 22.6 uW in all at ff_125 with the fastest clock, and ``tests/test_sizing.py`` sums it by hand there. The converter cell's logic and drivers run at L = 0.25 um, and its dead-time devices at 0.5 um (the converter cell datasheet). Row b at ff_125 waits for the bench steady (``skitile:spec:b_efficiency``).
    * - 9
      - A signed efficiency difference can fail a good run against a lone max of 2.
      - low
      - The post script prints the absolute relative difference.
-     - Not built yet (``skitile:spec:efficiency_agreement``).
+     - The post script of the converter cell's bench prints 100 abs(eta_numpy - eta_meas) / eta_meas, 0.015 % or less at the 15 corners (the converter cell datasheet). ``tests/test_waveforms.py`` checks it with the .meas figure above and below the numpy one. The row of bench steady is pending (``skitile:spec:efficiency_agreement``).
    * - 10
      - The twin's extra loss counted one node only. Both nodes of C1 swing by 2VIN/3 in summation mode.
      - low
@@ -107,17 +107,17 @@ Cases of the review of the revised clock generator
      - A mock stage of 675 transistors and 200 MiM units, driven by the first revision's ring at 4f (40 MHz), took 54 s for 600 ns at the 200 ps step that 1 % frequency accuracy needs. Ideal phases took 24.6 s, and the steady budget is 45 s. A nonoverlap case took 58 s against its 15 s.
      - high
      - The ring runs at 2f (20 MHz) and takes the 36 degree step from the tap two stages on, so its fastest node moves at half the rate. One extracted steady run with the phase source is timed before the benches are written in full. A budget that still fails is re-planned with its CI time shown, and no corner, sample, row or fault is dropped.
-     - Not built yet. The timed run needs the converter cell, the phase source and the bench steady (``plan:cell:converter_cell``, ``plan:bench:clock``, ``plan:bench:steady``), and its time will go into the compute budget page. Only the capacitor stack is timed so far (case 4).
+     - Not built yet. The timed run needs the 4-cell converter, the phase source and the bench steady (``plan:cell:sc_converter``, ``plan:bench:clock``, ``plan:bench:steady``), and its time will go into the compute budget page. The capacitor stack and one run of the converter cell's bench on its schematic are timed so far (case 4, and the compute budget page).
    * - 15
      - The first revision's phase source drew 17.0 uW at tt, 27 C and 29.9 uW at ff, 125 C (about 7 uW of it static), against a budget of 15 uW. The plan's loss figures then give 66.1 % efficiency at tt, 27 C and 57.4 % at ff, 125 C, below the 58 % design target.
      - medium
      - Ring and flops run at 2f, within 12 uW at tt, 27 C and 22 uW at ff, 125 C, measured on the extracted layout. The sizing code takes each corner's measured clock power.
-     - The sizing code takes 22 uW of clock at every corner until the clock bench measures each (``plan:bench:clock``), and its lowest efficiency is 66.6 % at ff_125 with the fastest clock (the converter sizing datasheet). Row b at ff_125 waits for the bench steady (``skitile:spec:b_efficiency``).
+     - The sizing code takes 22 uW of clock at every corner until the clock bench measures each (``plan:bench:clock``), and its lowest efficiency is 68.2 % at ff_125 with the fastest clock (the converter sizing datasheet). Row b at ff_125 waits for the bench steady (``skitile:spec:b_efficiency``).
    * - 16
      - The sizing assumed 50 % duty. With phases of 5/8 and 3/8, R_FSL is 47.9 Ohm rather than 45.3 Ohm, and the best widths move (S2 to 38.6 um, S8 to 18.1 um).
      - low
      - R_FSL takes the duty of the phase in which each switch conducts (0.6 and 0.4 with the revised phase source, less the dead times), and each width is sized by the square root of rho / D. A run with resistive switches and 450 pF of C_L gave 1.6 mV of ripple at 0.6 duty, 1.2 mV at 5/8 and 3.2 mV at 50 %, so 0.6 keeps most of the gain of 5/8.
-     - ``tests/test_sizing.py`` holds R_FSL at tt_27 within 0.5 % of the hand calculation with duties of 0.5975 and 0.3975, and shows that the 50 % form falls outside. Row c of bench steady is pending (``skitile:spec:c_ripple``).
+     - ``tests/test_sizing.py`` holds R_FSL at tt_27 within 0.5 % of the hand calculation with duties of 0.5982 and 0.3982, and shows that the 50 % form falls outside. The converter cell runs from a 0.6 duty input. Row c of bench steady is pending (``skitile:spec:c_ripple``).
 
 Cases of the review of the landed primitives
 --------------------------------------------
@@ -155,4 +155,4 @@ Cases of the review of the landed primitives
      - The plan budgeted one steady run at 0.75 CPU minutes. A proxy of the power stage (12 arrays of 138 pF and 72 switch_n16 on one ground, "rc") took 123 s for 1 us with KLU, 409 s with the default solver, and 10.7 minutes and 1.95 GB to extract.
      - high
      - The architecture, section 7, budgets from the proxy: KLU, a 0.6 us window from predicted node voltages, every row of a corner from one steady run, arrays with few terminals on their bottom node, faulted copies extracted side by side. Nothing is dropped, and the converter stays on "rc".
-     - Not built yet. The timing of the first extracted steady run covers it, and needs the converter cell and the bench steady (``plan:cell:converter_cell``, ``plan:bench:steady``). The compute budget page gives the architecture's revised estimate as an estimate.
+     - Not built yet. The timing of the first extracted steady run covers it, and needs the 4-cell converter and the bench steady (``plan:cell:sc_converter``, ``plan:bench:steady``). The compute budget page gives the architecture's revised estimate as an estimate.

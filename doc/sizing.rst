@@ -1,9 +1,9 @@
 Converter sizing
 ================
 
-The sizing code picks the clock, the capacitors and the switch widths of the 4-cell 1/3X converter from figures of the library's own extracted cells. It follows the order of the loss model in the topology comparison poster (its Modeling & Optimization panel). It first sets the slow- and fast-switching-limit resistances R_SSL and R_FSL, and then the widths and the frequency that give the best worst-corner efficiency within the design targets. The result is one parameter file, ``skitile/data/design_point.toml``, from which the converter cell's schematic and layout will be built.
+The sizing code picks the clock, the capacitors and the switch widths of the 4-cell 1/3X converter from figures of the library's own extracted cells. It follows the order of the loss model in the topology comparison poster (its Modeling & Optimization panel). It first sets the slow- and fast-switching-limit resistances R_SSL and R_FSL, and then the widths and the frequency that give the best worst-corner efficiency within the design targets. The result is one parameter file, ``skitile/data/design_point.toml``, from which the converter cell's schematic is rendered and its layout will be built.
 
-You remake the two characterisation tables with ``make characterise`` (about 45 s on 8 cores) and the design point with ``make sizing`` (under 1 s). ``make`` runs the sizing and prints its summary, and ``make test`` fails when the committed design point is not the one that the committed tables give.
+You remake the switch and capacitor tables with ``make characterise`` (about 45 s on 8 cores), the converter cell's table with ``make characterise-cell`` (about 2.5 minutes on 8 cores), and the design point with ``make sizing`` (under 1 s). ``make`` runs the sizing and prints its summary, and ``make test`` fails when the committed design point is not the one that the committed tables give.
 
 Design point
 ------------
@@ -11,12 +11,12 @@ Design point
 =========================  ==========================================================
 Quantity                   Value
 =========================  ==========================================================
-Clock f                    6.25 MHz nominal, 5 MHz to 7.5 MHz with the 20 % spread
+Clock f                    4.5 MHz nominal, 3.6 MHz to 5.4 MHz with the 20 % spread
 Phase-1 duty               0.6, less one 0.4 ns non-overlap in each phase
-Each flying capacitor      6 x 3 MiM units of 30 um, 155.3 pF at 0.6 V (tt, 27 C), 98.22 x 189.83 um
-All flying capacitance     1.242 nF at 0.6 V, 1.286 nF with C2 at 1.2 V
-C_L                        4 arrays of 7 x 3 units, one beside each cell, 724.7 pF at 0.6 V, each 98.22 x 220.83 um
-Area                       0.2624 mm2
+Each flying capacitor      5 x 5 MiM units of 30 um, 215.7 pF at 0.6 V (tt, 27 C), 162.02 x 158.83 um
+All flying capacitance     1.726 nF at 0.6 V, 1.786 nF with C2 at 1.2 V
+C_L                        4 arrays of 4 x 2 units, one beside each cell, 276.1 pF at 0.6 V, each 66.32 x 127.53 um
+Area                       0.2663 mm2
 =========================  ==========================================================
 
 ======  =========  =========  =======  ======  ======================================
@@ -44,27 +44,27 @@ The table gives the design point at VIN = 1.8 V and 0.5 mA, from ``make sizing``
 =============  =====  =====  =====  =====  ======  ============  ============  ============  ======
 Corner         R_SSL  R_FSL  R_cap  R_out  VOUT    VOUT, 1.62 V  Eff. slowest  Eff. fastest  Ripple
 =============  =====  =====  =====  =====  ======  ============  ============  ============  ======
-tt_27          69.2   43.3   2.98   83.2   0.5584  0.4949        74.4          70.5          18.6
-tt_n40         68.4   44.3   3.00   83.2   0.5584  0.4914        74.5          70.6          18.3
-tt_125         70.6   44.6   2.93   85.1   0.5574  0.4949        73.4          69.7          19.2
-ss_27          69.1   48.9   2.98   86.4   0.5568  0.4917        74.3          70.4          18.6
-ss_n40         68.4   51.2   3.00   87.2   0.5564  0.4843        74.3          70.4          18.3
-ss_125         70.5   50.2   2.94   88.3   0.5559  0.4924        73.9          70.0          19.1
-ff_27          69.3   38.4   2.97   80.7   0.5597  0.4973        74.4          70.6          18.7
-ff_n40         68.5   37.2   3.00   79.4   0.5603  0.4964        74.6          70.8          18.4
-ff_125         70.7   40.7   2.93   83.1   0.5585  0.4966        69.9          66.6          19.2
-sf_27          68.9   45.1   2.99   84.1   0.5580  0.4935        74.3          70.5          18.5
-sf_n40         68.2   51.3   3.01   87.2   0.5564  0.4769        74.2          70.3          18.2
-sf_125         70.2   44.7   2.95   84.9   0.5576  0.4951        73.9          70.1          19.0
-fs_27          69.5   42.9   2.97   83.3   0.5583  0.4949        74.3          70.5          18.8
-fs_n40         68.7   42.0   2.99   82.1   0.5589  0.4940        74.5          70.7          18.4
-fs_125         71.1   45.3   2.92   85.9   0.5570  0.4942        72.4          68.7          19.4
-ss_n40_caplow  70.0   51.2   3.13   88.6   0.5557  ..            74.2          70.4          18.7
-ss_125_caplow  72.2   50.2   3.07   89.7   0.5551  ..            73.8          70.0          19.6
-fs_125_caplow  72.9   45.3   3.05   87.5   0.5563  ..            72.3          68.7          19.9
+tt_27          69.2   43.2   2.14   82.7   0.5586  0.4952        75.7          72.3          18.1
+tt_n40         68.4   44.2   2.16   82.7   0.5587  0.4917        75.8          72.4          17.8
+tt_125         70.6   44.6   2.11   84.7   0.5577  0.4952        74.8          71.4          18.7
+ss_27          69.1   48.9   2.14   85.9   0.5571  0.4920        75.5          72.1          18.1
+ss_n40         68.4   51.1   2.16   86.7   0.5567  0.4846        75.6          72.1          17.8
+ss_125         70.5   50.1   2.11   87.7   0.5561  0.4927        75.2          71.8          18.6
+ff_27          69.3   38.3   2.14   80.2   0.5599  0.4975        75.7          72.3          18.2
+ff_n40         68.5   37.1   2.16   79.0   0.5605  0.4966        75.9          72.6          17.9
+ff_125         70.7   40.7   2.11   82.6   0.5587  0.4968        71.2          68.2          18.7
+sf_27          68.9   45.1   2.15   83.6   0.5582  0.4938        75.6          72.2          18.0
+sf_n40         68.2   51.2   2.16   86.6   0.5567  0.4773        75.5          72.1          17.7
+sf_125         70.2   44.7   2.12   84.4   0.5578  0.4954        75.2          71.8          18.5
+fs_27          69.5   42.9   2.13   82.8   0.5586  0.4952        75.6          72.3          18.2
+fs_n40         68.7   41.9   2.15   81.6   0.5592  0.4943        75.8          72.4          17.9
+fs_125         71.1   45.3   2.10   85.4   0.5573  0.4945        73.7          70.4          18.9
+ss_n40_caplow  70.0   51.1   2.25   88.0   0.5560  ..            75.5          72.1          18.2
+ss_125_caplow  72.2   50.1   2.20   89.2   0.5554  ..            75.1          71.7          19.1
+fs_125_caplow  72.9   45.3   2.19   87.0   0.5565  ..            73.5          70.4          19.3
 =============  =====  =====  =====  =====  ======  ============  ============  ============  ======
 
-The VOUT target binds at ss_125_caplow and the ripple target at fs_125_caplow. The lowest efficiency is 66.6 % at ff_125 with the fastest clock, where the leakage is largest. At VIN = 1.62 V, VOUT falls to 0.477 V at sf_n40, where S2 has 1.08 V of gate drive, which is near the low end of the front end's 0.47 V to 0.66 V rail.
+VOUT is lowest at ss_125_caplow (0.4 mV above its target) and the ripple highest at fs_125_caplow. The lowest efficiency is 68.2 % at ff_125 with the fastest clock, where the leakage is largest. At VIN = 1.62 V, VOUT falls to 0.477 V at sf_n40, where S2 has 1.08 V of gate drive, which is near the low end of the front end's 0.47 V to 0.66 V rail.
 
 Model
 -----
@@ -85,22 +85,24 @@ Gate drive         1.5 sum(W_i qg_i) VIN f over the seven active switches, 4 cel
 Switch leakage     V_off I_leak(V_off) W_i for the part of the period that the switch is off, with V_off = VIN/3, or 2VIN/3 for S2 and S5
 Driver leakage     VIN W_i (I_leak,n + I_leak,p) / 8 at VIN, for all 8 drivers
 Clock              22 uW at every corner
-Ripple             0.135 I_out / (f C_L) at the slowest clock
+Ripple             k I_out / (f C_L) at the slowest clock, k from the cell bench (below)
 Area               arrays' boxes x 1.05, switches and drivers at 4 um2 per um of width x 1.5, and 10000 um2
 =================  ======================================================================================
 
 The bench's parasitic ratios are taken over the array's capacitance at 0.6 V, and the junctions behind them do not grow with C2's 1.2 V, so the bottom-plate term counts C2 at C1's capacitance. R_cap is not in the plan's formulas. The array's series resistance (14.4 Ohm for 16 units at tt, 27 C, the capacitor stack datasheet) carries the charge of both phases, so it adds to R_FSL as a switch would. It is small at this point (3.0 Ohm).
+
+The ripple factor k comes from the converter cell's bench (the converter cell datasheet, section Ripple for the sizing). For each of its records, at the design point's slowest clock at every corner and crossing, one cell's ripple is taken over I_out / 4 and f times that cell's C_L array, and a quarter of that stands for four cells 90 degrees apart, as the impulse model of the transfers gives at a duty of 0.6. k is the largest over the records, 0.0360 at sf_n40_caplow, about a quarter of the plan's survey figure of 0.135. The cell bench holds its own design point's capacitors, so the design point and the cell's table were remade in turn until the point stopped moving. Scaling the ripple as 1 / C_L from the measured array reads high for a smaller array, since the flying capacitors then hold a larger share of the output's capacitance.
 
 The drivers' gate capacitance is half of the switches' own, which is the 1.5 of the gate drive term. For leakage, half of each driver's width is taken as off, with the mean of the nfet and pfet leakage at VIN. The drivers will be drawn at L = 0.25 um or more where their speed allows, which leaks less than this estimate.
 
 Hand calculation at tt, 27 C
 ----------------------------
 
-At f = 6.25 MHz and VIN = 1.8 V, one unit holds 138.04 / 16 = 8.627 pF at 0.6 V and 147.73 / 16 = 9.233 pF at 1.2 V. So C1 = 18 x 8.627 = 155.3 pF, C2 = 166.2 pF, and C_fly = 4 x (155.3 + 166.2) = 1286.0 pF.
+At f = 4.5 MHz and VIN = 1.8 V, one unit holds 138.04 / 16 = 8.627 pF at 0.6 V and 147.73 / 16 = 9.233 pF at 1.2 V. So C1 = 25 x 8.627 = 215.7 pF, C2 = 230.8 pF, and C_fly = 4 x (215.7 + 230.8) = 1786.0 pF.
 
-R_SSL = 4 / (9 x 1286.0 pF x 6.25 MHz) = 4 / 0.07234 = 55.30 Ohm. The code's harmonic form gives 55.36 Ohm, since C1 and C2 differ.
+R_SSL = 4 / (9 x 1786.0 pF x 4.5 MHz) = 4 / 0.07233 = 55.30 Ohm. The code's harmonic form gives 55.36 Ohm, since C1 and C2 differ.
 
-The duties are D1 = 0.6 - 0.0025 = 0.5975 and D2 = 0.3975. With rho from the switch table ("rc", tt_27, 1.8 V):
+The duties are D1 = 0.6 - 0.0018 = 0.5982 and D2 = 0.3982. With rho from the switch table ("rc", tt_27, 1.8 V):
 
 ======  ==========  ======  ========
 Switch  rho         W       rho / W
@@ -114,11 +116,11 @@ S4      1134.2      18.8    60.33
 S8      2079.7      25.8    80.61
 ======  ==========  ======  ========
 
-Phase 1 sums to 431.17 Ohm and phase 2 to 333.01 Ohm. R_FSL = (431.17 / 0.5975 + 333.01 / 0.3975) / 9 / 4 = (721.6 + 837.8) / 36 = 43.32 Ohm.
+Phase 1 sums to 431.17 Ohm and phase 2 to 333.01 Ohm. R_FSL = (431.17 / 0.5982 + 333.01 / 0.3982) / 9 / 4 = (720.8 + 836.3) / 36 = 43.25 Ohm.
 
-The array's ESR scales to 14.404 x 16 / 18 = 12.80 Ohm, so R_cap = 2 x 12.80 x (1.674 + 2.516) / 36 = 2.980 Ohm. Then R_out = sqrt(55.30^2 + 46.30^2) = 72.12 Ohm and VOUT = 0.6 - 72.12 x 0.5 mA = 0.5639 V.
+The array's ESR scales to 14.404 x 16 / 25 = 9.219 Ohm, so R_cap = 2 x 9.219 x (1.672 + 2.511) / 36 = 2.142 Ohm. Then R_out = sqrt(55.30^2 + 45.39^2) = 71.54 Ohm and VOUT = 0.6 - 71.54 x 0.5 mA = 0.5642 V.
 
-Conduction takes R_out I_out^2 = 72.12 Ohm x (0.5 mA)^2 = 18.03 uW of the 300.0 uW transferred. The input power is 300.0 uW transferred, 0.013772 x 8 x 155.3 pF x 0.36 V2 x 6.25 MHz = 38.50 uW of bottom plate, 1.5 x 4 x (101.9 um x 2.5765 + 73.1 um x 2.1363) fC/um x 1.8 V x 6.25 MHz = 28.26 uW of gate drive, 0.02 uW of leakage and 22 uW of clock, 388.8 uW in all. The output is 0.5639 V x 0.5 mA = 282.0 uW, so the efficiency is 72.53 %.
+Conduction takes R_out I_out^2 = 71.54 Ohm x (0.5 mA)^2 = 17.89 uW of the 300.0 uW transferred. The input power is 300.0 uW transferred, 0.013772 x 8 x 215.7 pF x 0.36 V2 x 4.5 MHz = 38.50 uW of bottom plate, 1.5 x 4 x (101.9 um x 2.5765 + 73.1 um x 2.1363) fC/um x 1.8 V x 4.5 MHz = 20.35 uW of gate drive, 0.02 uW of leakage and 22 uW of clock, 380.9 uW in all. The output is 0.5642 V x 0.5 mA = 282.1 uW, so the efficiency is 74.07 %.
 
 ``tests/test_sizing.py`` holds the code's R_SSL, R_FSL, R_cap and VOUT within 0.5 % of these figures and the efficiency within 0.5 points, and shows that 2/9 for 4/9, one cell for four, a duty left out and the 50 % form each fall outside. It also sums the input power term by term at ff_125 with the fastest clock, where leakage is 22.6 uW, and holds the code's efficiency within 0.5 points of that sum.
 
@@ -138,7 +140,7 @@ Efficiency >= 58 %    fastest clock, every corner        b, at least 55 %
 Area <= 0.27 mm2      the design                         e, at most 0.3 mm2
 ====================  =================================  ===========================================
 
-Of the kept designs, the code picks the one whose lowest efficiency over the 15 corners and the three clocks (slowest, nominal and fastest) is highest, and the smaller area breaks a tie. On the committed tables 4262 of 85410 designs are kept. When none is, the code names each target whose best figure still misses among the designs that meet all the others. The code stops with an error that names the culprit when a table lacks a row or a column, or holds a figure that is not a positive number. It never guesses a capacitor figure.
+Of the kept designs, the code picks the one whose lowest efficiency over the 15 corners and the three clocks (slowest, nominal and fastest) is highest, and the smaller area breaks a tie. On the committed tables 6835 of 85410 designs are kept. When none is, the code names each target whose best figure still misses among the designs that meet all the others. The code stops with an error that names the culprit when a table lacks a row or a column, or holds a figure that is not a positive number. It never guesses a capacitor figure.
 
 Quarter-width fault
 -------------------
@@ -148,24 +150,24 @@ The code quarters each switch in turn at tt, 27 C, and S2 lowers VOUT most, as t
 ======  =============  =============  =============  ============
 Corner  Slowest clock  Nominal clock  Fastest clock  Below 0.54 V
 ======  =============  =============  =============  ============
-tt_27   0.5446         0.5486         0.5509         no
-tt_n40  0.5401         0.5437         0.5457         no
-tt_125  0.5459         0.5502         0.5527         no
-ss_27   0.5397         0.5434         0.5454         up to 0.81 f
-ss_n40  0.5324         0.5355         0.5373         every clock
-ss_125  0.5421         0.5461         0.5483         no
-ff_27   0.5485         0.5529         0.5554         no
-ff_n40  0.5465         0.5506         0.5529         no
-ff_125  0.5487         0.5532         0.5559         no
-sf_27   0.5406         0.5443         0.5463         no
-sf_n40  0.5273         0.5302         0.5317         every clock
-sf_125  0.5446         0.5487         0.5511         no
-fs_27   0.5467         0.5509         0.5533         no
-fs_n40  0.5453         0.5493         0.5516         no
-fs_125  0.5465         0.5509         0.5535         no
+tt_27   0.5450         0.5490         0.5514         no
+tt_n40  0.5405         0.5442         0.5462         no
+tt_125  0.5463         0.5506         0.5531         no
+ss_27   0.5401         0.5438         0.5459         no
+ss_n40  0.5328         0.5360         0.5378         every clock
+ss_125  0.5425         0.5465         0.5488         no
+ff_27   0.5489         0.5533         0.5558         no
+ff_n40  0.5469         0.5510         0.5534         no
+ff_125  0.5490         0.5536         0.5563         no
+sf_27   0.5410         0.5447         0.5468         no
+sf_n40  0.5277         0.5306         0.5323         every clock
+sf_125  0.5449         0.5491         0.5515         no
+fs_27   0.5470         0.5513         0.5537         no
+fs_n40  0.5457         0.5497         0.5520         no
+fs_125  0.5468         0.5513         0.5539         no
 ======  =============  =============  =============  ============
 
-ss_n40 and sf_n40 fall below 0.54 V at every clock within the spread, so the fault is predicted to be caught there. ss_27 catches it only with a clock at 0.81 f or slower. The fault entry itself needs the converter cell and the bench steady, and stands in ``signoff/pending`` until they exist.
+ss_n40 and sf_n40 fall below 0.54 V at every clock within the spread, so the fault is predicted to be caught there, and at no other corner. ss_27 comes within 0.1 mV of the row at the slowest clock. The fault entry itself needs the converter cell and the bench steady, and stands in ``signoff/pending`` until they exist.
 
 Characterisation tables
 -----------------------
@@ -181,16 +183,18 @@ pfet, VIN   4483.2       3432.0       S1
 pfet, S2    8624.0       7556.0       S2
 ==========  ===========  ===========  ==========
 
+``make characterise-cell`` runs bench ``cell`` of the same configuration on the converter cell's schematic, at the design point's slowest clock (``--at freq=...``), at the 15 corners and their 15 crossings, and writes ``skitile/data/cell_table.csv`` with the clock and the arrays that it was made at. ``tests/test_converter.py`` fails when that is not the committed design point.
+
 The figures are resistance times width in Ohm um at 1.8 V. The design uses "rc", which counts the source and drain contacts twice (about 8 Ohm in switch_n16, the switch datasheet), so its margins are conservative by that much.
 
 Known limits
 ------------
 
-- The ripple formula comes from the plan's survey. A run with resistive switches at the plan's point gave about a tenth of it, so C_L is likely oversized. The cell bench's measured ripple replaces the formula once it exists, and C_L is resized from it.
+- The ripple factor is one cell's measured ripple taken over to four cells by the impulse model. The 4-cell converter's bench steady gives the figure that counts, and the schematic cell has no wiring or wells.
 - The clock's spread is taken as 20 % at every corner, and its power as 22 uW, the larger of the phase source's budgets. The clock generator's bench will give each corner's own frequency and power.
 - The model takes R_out from the two limits and does not follow each phase's settling. The capacitor stack's settling row (the capacitor stack datasheet, section Settling) misses for that reason.
-- The area allowances for wiring, drivers and logic stand until the floorplan exists. The clock budget covers the phase source only, and no term counts the cells' non-overlap generators yet.
+- The area allowances for wiring, drivers and logic stand until the floorplan exists. The clock budget covers the phase source only. The converter cell's bench draws 1.4 uW more per cell than the sizing's gate drive at tt, 27 C, which the non-overlap generator and the drivers' first stages use (the converter cell datasheet).
 - The driver leakage is an estimate (18.0 uW of the 22.6 uW at ff_125 with the fastest clock). The plan's one run of switches and drivers drew about 29 uW at about 130 um of switch per cell.
 - S6's off-state leakage is bounded by the case with its source at 0, since its gate is 0.6 V below its source when it is off.
-- The unit's capacitance comes from the 4 x 4 array. A 6 x 3 array has 0.2 % less MOS gate per unit, which would take 0.06 mV off VOUT at ss_125_caplow (0.07 mV above its target). Neither the 6 x 3 nor the 7 x 3 array has been through drc, lvs or bench capstack yet.
-- S7 and S8 have odd finger counts (3 and 5), which no library switch has yet. ``Switch.sized`` draws them, and the cell's drc and lvs will be their first check.
+- The unit's capacitance comes from the 4 x 4 array. A 5 x 5 array runs its pfets under stacks of three and two rows, which holds 0.5 % less MOS gate per unit, and would take about 0.1 mV off VOUT at ss_125_caplow (0.4 mV above its target). ``capstack_fly`` (5 x 5) and ``capstack_load`` (4 x 2) pass drc, lvs and pex in ``signoff run``, and no bench measures them on their own.
+- S7 and S8 have odd finger counts (3 and 5), which no library switch has yet. ``Switch.sized`` draws them, and the converter cell's drc and lvs will be their first check.

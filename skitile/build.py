@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import BUILD, capstack, cells, matched, schematic, switch
+from . import BUILD, capstack, cells, converter, matched, schematic, switch
 from .kit import KitError
 from .magic import GenerationError
 
@@ -43,15 +43,24 @@ def main(argv=None):
     parser.add_argument("--out", default=str(BUILD))
     args = parser.parse_args(argv)
     folder = Path(args.out)
-    names = args.cells or list(cells.CELLS)
-    unknown = [name for name in names if name not in cells.CELLS]
+    try:
+        cell = converter.converter_cell()
+    except (OSError, ValueError, KeyError) as error:
+        print(f"converter_cell: {error}", file=sys.stderr)
+        return 1
+    library = {**cells.CELLS, **{array.name: array for array in converter.arrays()}}
+    names = args.cells or [*library, cell.name]
+    unknown = [name for name in names if name not in library and name != cell.name]
     if unknown:
         print(f"no such cell: {' '.join(unknown)}", file=sys.stderr)
         return 2
     for name in names:
         start = time.monotonic()
+        if name == cell.name:
+            print(f"wrote the schematic of {name}: {converter.write(cell, folder / 'spice')}")
+            continue
         try:
-            gds = build_cell(cells.CELLS[name], folder)
+            gds = build_cell(library[name], folder)
         except (GenerationError, KitError, ValueError) as error:
             print(f"{name}: {error}", file=sys.stderr)
             return 1

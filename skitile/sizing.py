@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from . import ROOT, capstack, cells
-from .characterise import CAPSTACK_ROWS, CAPSTACK_TABLE, CROSSINGS, DATA, SWITCH_ROWS, SWITCH_TABLE, C_ROWS, VINS, corners
+from .characterise import (CAPSTACK_ROWS, CAPSTACK_TABLE, CELL_ROWS, CELL_TABLE, CROSSINGS, DATA, SWITCH_ROWS, SWITCH_TABLE,
+                           C_ROWS, VINS, corners)
 
 DESIGN_POINT = DATA / "design_point.toml"
 
@@ -32,8 +33,9 @@ CLOCK_POWER = 22e-6
 DRIVER_SHARE = 0.5
 DRIVER_FACTOR = 1 + DRIVER_SHARE
 
-# peak-to-peak ripple over I_out / (f C_L) of four cells 90 degrees apart at a phase-1 duty of 0.6
-RIPPLE_FACTOR = 0.135
+# The cell bench gives one cell's ripple with a quarter of the load and of C_L. In the impulse model of the transfers,
+# four cells 90 degrees apart at a phase-1 duty of 0.6 give a quarter of that ripple at the same I_out / (f C_L).
+INTERLEAVED_SHARE = 1 / CELLS
 
 # Capacitors are arrays of capstack_power's 30 um units, of 2 to 8 rows and columns. capstack_power's 4 x 4 units give
 # each unit's capacitance, and its rings and bands add ARRAY_MARGIN_UM to the units' own extent.
@@ -141,16 +143,37 @@ class Tables:
     switches: dict
     capstack: dict
     corners: list
+    cell: dict = dataclasses.field(default_factory=dict)
 
     def switch(self, corner, vin=VIN):
         return self.switches[corner.removesuffix("_caplow"), vin]
 
+    def ripple_factors(self):
+        """{corner: peak-to-peak ripple over I_out / (f C_L) of the converter}, from each record of the cell bench."""
+        factors = {}
+        for corner, record in self.cell.items():
+            load = record["load_units"] * self.capstack[corner]["c_low_pf"] * 1e-12 / UNITS_PER_ARRAY
+            ripple_one = record["ripple_mv"] * 1e-3 * record["frequency_mhz"] * 1e6 * load / (I_OUT / CELLS)
+            factors[corner] = INTERLEAVED_SHARE * ripple_one
+        return factors
 
-def load_tables(switch_path=SWITCH_TABLE, capstack_path=CAPSTACK_TABLE, corner_names=None):
-    """The two characterisation tables, checked for every corner and input voltage."""
+    @property
+    def ripple_factor(self):
+        factors = self.ripple_factors()
+        if not factors:
+            raise SizingError("no record of the cell bench gives the ripple: run `make characterise-cell`")
+        return max(factors.values())
+
+
+def load_tables(switch_path=SWITCH_TABLE, capstack_path=CAPSTACK_TABLE, corner_names=None, cell_path=CELL_TABLE):
+    """The three characterisation tables, checked for every corner and input voltage."""
     corner_names = corner_names or corners()
     switches = read_table(switch_path, ("corner", "vin"), [*SWITCH_ROWS, *C_ROWS])
     capstack = read_table(capstack_path, ("corner",), list(CAPSTACK_ROWS))
+    cell = read_table(cell_path, ("corner",), ["frequency_mhz", "fly_units", "load_units", *CELL_ROWS])
+    missing = [corner for corner in [*corner_names, *CROSSINGS] if (corner,) not in cell]
+    if missing:
+        raise SizingError(f"{cell_path} has no cell bench figures for {', '.join(missing)}; run `make characterise-cell`")
     missing = [f"{corner} at {vin} V" for corner in corner_names for vin in VINS if (corner, vin) not in switches]
     if missing:
         raise SizingError(f"{switch_path} has no row for {', '.join(missing)}")
@@ -158,7 +181,8 @@ def load_tables(switch_path=SWITCH_TABLE, capstack_path=CAPSTACK_TABLE, corner_n
     if missing:
         raise SizingError(f"{capstack_path} has no capacitor stack figures for {', '.join(missing)}; "
                           "run `make characterise` rather than guess them")
-    return Tables(switches, {key[0]: value for key, value in capstack.items()}, corner_names)
+    return Tables(switches, {key[0]: value for key, value in capstack.items()}, corner_names,
+                  {key[0]: value for key, value in cell.items()})
 
 
 # converter model
@@ -171,9 +195,10 @@ def corner_arrays(tables, names, vin=VIN):
     """Every figure that the model reads, one array entry for each corner of names."""
     switch = [tables.switch(name, vin) for name in names]
     capstack = [tables.capstack[name] for name in names]
-    figures = {column: stack(switch, column) for column in SWITCH_ROWS}
+    figures = {column: stack(switch, column) for column in [*SWITCH_ROWS, *C_ROWS]}
     figures.update({column: stack(capstack, column) for column in CAPSTACK_ROWS})
     figures["vin"] = float(vin)
+    figures["ripple_factor"] = tables.ripple_factor
     return figures
 
 
@@ -237,7 +262,7 @@ def operate(frequency, fly_units, load_units, widths, figures):
         "r_ssl": r_ssl, "r_fsl": r_fsl, "r_cap": r_cap, "r_out": r_out, "vout": vout,
         "transferred": transferred, "conduction": r_out * I_OUT ** 2, "bottom": bottom, "gate": gate, "leakage": leakage, "clock": CLOCK_POWER,
         "power_in": power_in, "power_out": vout * I_OUT, "efficiency": vout * I_OUT / power_in,
-        "ripple": RIPPLE_FACTOR * I_OUT / (frequency * load_units * unit_low),
+        "ripple": figures["ripple_factor"] * I_OUT / (frequency * load_units * unit_low),
     }
 
 
@@ -353,7 +378,7 @@ def clocks(frequency):
 def load_shape_for(frequency, tables, names, sizes):
     """The smallest C_L array, one of LOAD_ARRAYS, that holds the ripple at the slowest clock within the target at every corner."""
     least_unit = min(tables.capstack[name]["c_low_pf"] for name in names) * 1e-12 / UNITS_PER_ARRAY
-    needed = RIPPLE_FACTOR * I_OUT / (clocks(frequency)["slowest"] * RIPPLE_MOST * least_unit * LOAD_ARRAYS)
+    needed = tables.ripple_factor * I_OUT / (clocks(frequency)["slowest"] * RIPPLE_MOST * least_unit * LOAD_ARRAYS)
     fits = [(area, (rows, columns)) for units, (rows, columns, area) in sizes.items() if units >= needed - 1e-9]
     if not fits:
         return None
@@ -429,6 +454,26 @@ def evaluate(point, tables, vin=VIN, names=None):
             for clock, speed in clocks(point.frequency).items()}
 
 
+def cell_prediction(point, tables, corner="tt_27", vin=VIN, extraction="rc"):
+    """One cell as the cell bench runs it, with a quarter of the load and of C_L at the nominal clock and no phase source.
+
+    extraction "c" takes the switches' on-resistances from their "c" extraction, which holds no contact resistance
+    twice. The efficiency is given with and without the bottom plate, which no schematic holds.
+    """
+    figures = corner_arrays(tables, [corner], vin)
+    if extraction == "c":
+        figures.update({name.removesuffix("_c"): figures[name] for name in C_ROWS})
+    elif extraction != "rc":
+        raise SizingError(f"no switch figures of extraction '{extraction}'")
+    model = operate(point.frequency, point.fly_units, point.load_units, point.widths, figures)
+    value = {name: float(np.ravel(model[name])[0]) for name in ("vout", "r_out", "transferred", "bottom", "gate", "leakage")}
+    power_out = value["vout"] * I_OUT / CELLS
+    power_in = (value["transferred"] + value["bottom"] + value["gate"] + value["leakage"]) / CELLS
+    return {"vout": value["vout"], "r_out": value["r_out"], "power_out": power_out, "power_in": power_in,
+            "bottom": value["bottom"] / CELLS, "gate": value["gate"] / CELLS, "leakage": value["leakage"] / CELLS,
+            "efficiency": power_out / power_in, "efficiency_without_bottom": power_out / (power_in - value["bottom"] / CELLS)}
+
+
 def quarter_width(point, tables):
     """The switch whose width at a quarter lowers VOUT most at tt_27, the faulted point, and its VOUT over the clock's
     spread at every corner, as {factor of the nominal clock: array over corners}."""
@@ -465,8 +510,8 @@ def point_text(point, tables):
     tt = tables.capstack["tt_27"]
     unit_pf = tt["c_low_pf"] / UNITS_PER_ARRAY
     lines = [
-        "# Generated by `make sizing` (python -m skitile.sizing) from skitile/data/switch_table.csv and",
-        "# skitile/data/capstack_table.csv; do not edit.",
+        "# Generated by `make sizing` (python -m skitile.sizing) from skitile/data/switch_table.csv,",
+        "# skitile/data/capstack_table.csv and skitile/data/cell_table.csv; do not edit.",
         f"frequency_mhz = {point.frequency / 1e6:g}",
         f"duty = {DUTY:g}",
         f"dead_time_ns = {DEAD_TIME * 1e9:g}",

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from skitile import ROOT, cells, ringcheck
+from skitile import ROOT, cells, converter, ringcheck
 from tests.cases import rings
 
 KINDS = ["p", "n"]
@@ -253,7 +253,7 @@ def test_one_failing_ring_fails_the_run(tmp_path):
 def test_built_switches_pass(built):
     statements = sorted((built / "rings").glob("*.json"))
     print(f"checking the rings of {', '.join(path.stem for path in statements)}")
-    assert [path.stem for path in statements] == sorted(cells.CELLS)
+    assert [path.stem for path in statements] == sorted([*cells.CELLS, *(array.name for array in converter.arrays())])
     for path in statements:
         assert findings(path) == []
     done = command(*statements)

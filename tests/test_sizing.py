@@ -8,10 +8,10 @@ import numpy as np
 import pytest
 
 from skitile import sizing
-from skitile.characterise import CAPSTACK_TABLE, CROSSINGS, SWITCH_TABLE
+from skitile.characterise import CAPSTACK_TABLE, CELL_TABLE, CROSSINGS, SWITCH_TABLE
 
 # the hand calculation of the sizing datasheet at tt_27, 1.8 V and the nominal clock
-HAND = {"r_ssl": 55.30, "r_fsl": 43.32, "r_cap": 2.980, "vout": 0.5639, "efficiency": 0.7253}
+HAND = {"r_ssl": 55.30, "r_fsl": 43.25, "r_cap": 2.142, "vout": 0.5642, "efficiency": 0.7407}
 TOLERANCE = 0.005
 
 
@@ -153,9 +153,9 @@ def test_search_holds_efficiency_at_the_fastest_clock(tables, point):
     # raise every bottom-plate ratio until the committed point misses 58 % at the fastest clock alone
     lossy = copy.deepcopy(tables)
     for record in lossy.capstack.values():
-        record["alpha_bot_pct"] *= 2.4
+        record["alpha_bot_pct"] *= 2.7
     clocks = sizing.evaluate(point, lossy)
-    print(f"committed point with 2.4 times the bottom plate: {100 * clocks['nominal']['efficiency'].min():.2f} % at the "
+    print(f"committed point with 2.7 times the bottom plate: {100 * clocks['nominal']['efficiency'].min():.2f} % at the "
           f"nominal clock, {100 * clocks['fastest']['efficiency'].min():.2f} % at the fastest")
     assert clocks["nominal"]["efficiency"].min() >= sizing.EFFICIENCY_LEAST > clocks["fastest"]["efficiency"].min()
     with pytest.raises(sizing.SizingError, match=r"efficiency at the fastest clock is 57\.\d\d %, below 58 %"):
@@ -235,7 +235,7 @@ def test_quarter_width_names_the_costliest_switch(tables, point):
 
     # the sweep spans the whole spread, and the catch is the one that the datasheet and pending list state
     assert min(vouts) == pytest.approx(0.8) and max(vouts) == pytest.approx(1.2) and len(vouts) == 41
-    assert sizing.catching(vouts, tables.corners) == (["ss_n40", "sf_n40"], {"ss_27": 0.81})
+    assert sizing.catching(vouts, tables.corners) == (["ss_n40", "sf_n40"], {})
 
 
 def test_summary_shows_the_binding_crossings(tables, point):
@@ -278,7 +278,10 @@ def test_smallest_shapes_both_orders(tables):
 
     # the smallest array that holds the ripple, whichever comes first
     needed = sizing.load_shape_for(6.25e6, tables, list(sizing.CROSSINGS), sizes)
-    bigger = {units: shape for units, shape in sizes.items() if units * sizing.LOAD_ARRAYS >= 4 * 21}
+    least_unit = min(tables.capstack[corner]["c_low_pf"] for corner in sizing.CROSSINGS) * 1e-12 / 16
+    units = tables.ripple_factor * 0.5e-3 / (0.8 * 6.25e6 * 20e-3 * least_unit * 4)
+    print(f"each C_L array needs {units:.2f} units at 6.25 MHz")
+    bigger = {count: shape for count, shape in sizes.items() if count >= units}
     cases = [{21: (7, 3, 100.0), 24: (4, 6, 90.0)}, {24: (4, 6, 90.0), 21: (7, 3, 100.0)}]
     for case in cases:
         assert sizing.load_shape_for(6.25e6, tables, list(sizing.CROSSINGS), case) == (90.0, (4, 6))
@@ -359,12 +362,61 @@ def test_garbled_values_are_rejected(tmp_path):
     rejected(switch, capstack, "generator")
 
 
-def test_ripple_formula_against_the_survey(tables):
-    # the survey gave 22 mV at 300 pF, 10 MHz and 0.5 mA with phase 1 at 5/8
-    unit = tables.capstack["tt_27"]["c_low_pf"] / sizing.UNITS_PER_ARRAY
-    figures = sizing.corner_arrays(tables, ["tt_27"])
+def one_cell_factor(record, unit_pf):
+    """The cell bench's ripple over I_cell / (f C_L,cell), written out apart from the package."""
+    load = record["load_units"] * unit_pf * 1e-12
+    return record["ripple_mv"] * 1e-3 * record["frequency_mhz"] * 1e6 * load / (0.5e-3 / 4)
+
+
+def test_ripple_factor_by_hand_from_the_cell_table(tables):
+    factors = {corner: one_cell_factor(record, tables.capstack[corner]["c_low_pf"] / 16)
+               for corner, record in tables.cell.items()}
+    worst = max(factors, key=factors.get)
+    print(f"one cell's ripple factor {factors[worst]:.4f} at {worst}; the converter's, a quarter of it: "
+          f"{tables.ripple_factor:.4f}; the plan's survey: 0.135")
+    assert within(tables.ripple_factor, factors[worst] / 4)
+
+    # show that one cell's factor, or half the converter's, falls outside
+    assert not within(tables.ripple_factor, factors[worst])
+    assert not within(tables.ripple_factor, factors[worst] / 8)
+
+    # at the cell bench's own clock and C_L, the converter's ripple is a quarter of the cell's
+    record = tables.cell[worst]
+    figures = sizing.corner_arrays(tables, [worst])
     point = sizing.read_point()
-    ripple = float(sizing.operate(10e6, point.fly_units, 300 / unit, point.widths, figures)["ripple"][0])
-    print(f"ripple at 300 pF and 10 MHz: {1000 * ripple:.2f} mV against the survey's 22 mV")
-    assert within(ripple, 22e-3, 0.05)
-    assert not within(2 * ripple, 22e-3, 0.05)
+    ripple = float(sizing.operate(record["frequency_mhz"] * 1e6, point.fly_units, 4 * record["load_units"],
+                                  point.widths, figures)["ripple"][0])
+    print(f"converter ripple at {worst}: {1000 * ripple:.2f} mV against a quarter of the cell's {record['ripple_mv']:.2f} mV")
+    assert within(ripple, record["ripple_mv"] * 1e-3 / 4)
+
+
+def test_ripple_factor_takes_the_worst_record_in_both_orders(tables):
+    names = list(tables.cell)
+    for high, low in ((names[0], names[1]), (names[1], names[0])):
+        cell = copy.deepcopy(tables.cell)
+        cell[high]["ripple_mv"] = 200.0
+        cell[low]["ripple_mv"] = 100.0
+        changed = sizing.Tables(tables.switches, tables.capstack, tables.corners, cell)
+        print(f"200 mV at {high}, 100 mV at {low}: factor {changed.ripple_factor:.4f}")
+        assert changed.ripple_factor == pytest.approx(changed.ripple_factors()[high])
+        assert changed.ripple_factors()[high] > changed.ripple_factors()[low]
+
+
+def test_missing_or_garbled_cell_table_is_rejected(tmp_path):
+    switch, capstack = copy_tables(tmp_path)
+    cell = tmp_path / "cell_table.csv"
+    shutil.copy(CELL_TABLE, cell)
+    lines = [line for line in cell.read_text().splitlines() if not line.startswith("fs_n40_caplow,")]
+    cell.write_text("\n".join(lines) + "\n")
+    with pytest.raises(sizing.SizingError, match="fs_n40_caplow"):
+        sizing.load_tables(switch, capstack, cell_path=cell)
+
+    shutil.copy(CELL_TABLE, cell)
+    row = next(line for line in cell.read_text().splitlines() if line.startswith("tt_27,"))
+    edit(cell, row, ",".join(row.split(",")[:4] + ["failed"] + row.split(",")[5:]))
+    with pytest.raises(sizing.SizingError, match="'failed' is not a number"):
+        sizing.load_tables(switch, capstack, cell_path=cell)
+
+    cell.unlink()
+    with pytest.raises(sizing.SizingError, match="is missing"):
+        sizing.load_tables(switch, capstack, cell_path=cell)

@@ -12,7 +12,9 @@ Every device is drawn by the kit's own Magic generators from a Tcl script that s
 | switch_p34 | pfet_01v8, 8 fingers of 4.25 um, L = 0.15 um | 34 um | D G S B | n+ tap ring in the n-well, on B | S2, the weakest switch, because its gate drive is only 2VIN/3 |
 | switch_n10 | nfet_01v8, 2 fingers of 5 um, L = 0.15 um | 10 um | D G S B | p+ tap ring in the substrate, on B | shows the converter's smallest nfet size (S7) |
 | switch_p39 | pfet_01v8, 10 fingers of 3.9 um, L = 0.15 um | 39 um | D G S B | n+ tap ring in the n-well, on B | shows the converter's largest pfet size (S2) |
-| capstack_power | 4 x 4 cap_mim_m3_1 of 30 um over 8 pfet_01v8 MOS capacitors (W = 123 um, L = 14.42 um) | 138 pF at 0.6 V | TOP BOT SUB | n+ ring of the n-well on BOT, p+ ring on SUB | the characterised array of the converter's capacitors. The sizing builds each flying capacitor from 6 x 3 of its units and C_L from four arrays of 7 x 3. |
+| capstack_power | 4 x 4 cap_mim_m3_1 of 30 um over 8 pfet_01v8 MOS capacitors (W = 123 um, L = 14.42 um) | 138 pF at 0.6 V | TOP BOT SUB | n+ ring of the n-well on BOT, p+ ring on SUB | the characterised array of the converter's capacitors. The sizing builds each flying capacitor from 5 x 5 of its units (capstack_fly) and C_L from four arrays of 4 x 2 (capstack_load), both checked like the others. |
+| capstack_fly | 5 x 5 cap_mim_m3_1 of 30 um over 20 pfet_01v8 MOS capacitors | 215.7 pF at 0.6 V, from capstack_power's unit | TOP BOT SUB | as capstack_power | each flying capacitor of the converter cell, at the design point |
+| capstack_load | 4 x 2 cap_mim_m3_1 of 30 um over 4 pfet_01v8 MOS capacitors | 69.0 pF at 0.6 V, from capstack_power's unit | TOP BOT SUB | as capstack_power | one of the four C_L arrays, one beside each cell, at the design point |
 | capstack_matched | 4 x 4 cap_mim_m3_1 of 10 um in a ring of 20 dummies on BOT, over the n-well | 3.56 pF | TOP BOT SUB | n+ ring of the n-well on BOT, p+ ring on SUB | MiM array with dummies for the front end's matched capacitors |
 | pair_n32 | two nfet_01v8 of 8 fingers of 4 um, L = 1 um, in ABBAABBA with end dummies | 32 um each | D1 D2 G1 G2 S B | p+ tap ring in the substrate, on B | input pair of the front end's amplifier at the rail's low end of 0.47 V |
 | pair_p192 | two pfet_01v8 of 24 fingers of 8 um, L = 0.3 um, in ABBA six times with end dummies | 192 um each | D1 D2 G1 G2 S B | n+ tap ring in the n-well, on B | input pair of the front end's amplifier, which suits only the rail's 0.66 V end |
@@ -25,7 +27,7 @@ A capacitor stack puts MiM units over pfet MOS capacitors in accumulation, with 
 
 The common-centroid pair and the mirror are one row of two-finger units with a dummy finger at each end. Three met2 plates run along the row, one for each drain net and one for S, and the gate contacts of each device are joined by a met1 rail. The pair's second device is the first one mirrored about the row, so both have wiring of the same length on the same layers. Their offset and ratio figures are in [Common-centroid pair and mirror](doc/matched.rst).
 
-The converter is not built yet, and `signoff/pending` lists its parts. Its design point (clock, capacitors and switch widths) comes from the sizing code, which reads tables of the library's extracted switches and capacitor stack and writes `skitile/data/design_point.toml` for the cell generators. The model, the design point and its figures at every corner are in [Converter sizing](doc/sizing.rst).
+The converter's design point (clock, capacitors and switch widths) comes from the sizing code, which reads tables of the library's extracted switches and capacitor stack and of the converter cell's bench, and writes `skitile/data/design_point.toml` for the cell generators. The model, the design point and its figures at every corner are in [Converter sizing](doc/sizing.rst). One converter cell, with its flying capacitors, switches, non-overlap generator and dead-time drivers, is built as a schematic of library cells only, and its bench runs one cell at a quarter of the load ([Converter cell](doc/converter.rst)). The 4-cell converter and the cell's layout are not built yet, and `signoff/pending` lists them.
 
 ## Building and testing
 
@@ -36,7 +38,7 @@ You need the machine's EDA tools on PATH (Magic, Netgen, KLayout, ngspice), `PDK
 | `make` | creates the Python environment in .venv, draws every device with Magic, assembles every cell with klayout.db, renders every netlist into build/, and runs the converter's sizing, which prints its summary |
 | `make test` | checks that the committed design point is the one that the committed tables give, runs pytest and then `signoff run signoff/skitile.toml`, and fails when any of them fails |
 
-The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `make characterise` remakes the switch and capacitor tables in `skitile/data/` from the extracted cells (about 45 s on 8 cores), and `make sizing` picks the design point from them. `make check-rings` runs the guard-ring check on every built cell that declares a ring, `make timing-capstack` times the extraction and a 1 us transient of `capstack_power`, `make survey-matched` runs the survey of single devices behind the pair and mirror sizes, and `make clock-ring-stopped` runs the study [Clock ring stopped state](doc/studies/clock_ring_stopped.rst). Each study takes the kit's models from `PDK_ROOT`.
+The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `make characterise` remakes the switch and capacitor tables in `skitile/data/` from the extracted cells (about 45 s on 8 cores), `make characterise-cell` remakes the converter cell's table at the design point (about 2.5 minutes), and `make sizing` picks the design point from them. `make trace` lists every device of the converter cell with the library cell that holds it, and `make cell-stiff-output` runs the cell with its output held by a source. `make check-rings` runs the guard-ring check on every built cell that declares a ring, `make timing-capstack` times the extraction and a 1 us transient of `capstack_power`, `make survey-matched` runs the survey of single devices behind the pair and mirror sizes, and `make clock-ring-stopped` runs the study [Clock ring stopped state](doc/studies/clock_ring_stopped.rst). Each study takes the kit's models from `PDK_ROOT`.
 
 You can run one bench on its own with `signoff sim`, for example
 
@@ -50,9 +52,9 @@ The Python packages (numpy, scipy, spicelib, jinja2, pytest and klayout) come fr
 
 | Path | Holds |
 |---|---|
-| skitile/ | the package: kit layers and rules, the Magic runner, klayout.db helpers, the cells, the ring check, and an ngspice runner for decks of the kit's devices alone |
+| skitile/ | the package: kit layers and rules, the Magic runner, klayout.db helpers, the cells, the converter cell's schematic, the sizing, the ring check, the traceability check, the converter bench's post script, and an ngspice runner for decks of the kit's devices alone |
 | skitile/templates/ | jinja2 templates of the Tcl scripts and SPICE subcircuits |
-| skitile/data/ | generated and committed: the switch and capacitor tables of `make characterise` and the design point of `make sizing` |
+| skitile/data/ | generated and committed: the switch and capacitor tables of `make characterise`, the converter cell's table of `make characterise-cell` and the design point of `make sizing` |
 | benches/ | ngspice decks that signoff runs; studies/ holds decks that the make targets of the studies run |
 | signoff/ | skitile.toml, the locked limits, the pending list, and characterise.toml, which adds the sizing's bench and crossing corners to skitile.toml |
 | tests/ | pytest tests; cases/ for inputs that the project writes, faults/ for planted patches |
