@@ -208,6 +208,9 @@ The runs below were made on 2026-12-22 on an 8-core machine, with the converter 
    * - ``make cell-stiff-output``
      - 1 min 21 s wall
      - two runs of eight periods, one ngspice thread
+   * - ``bash .ci/run`` on a fresh clone
+     - 4 min 47 s wall
+     - with an empty HOME and CI=true, at commit a2cb3a3, beside the shared folder. pytest took 151 s of it (434 passed, 1 listed miss), and ``signoff run`` ended SIGNOFF OPEN with spec 94 s, drc 33 s and pex 29 s.
 
 One schematic run of one cell takes 0.5 CPU minutes. The plan budgets 2 CPU minutes for one steady run of the extracted 4-cell converter over a 0.6 us window, which holds four cells, their wiring and the phase source, so this run does not test that budget. ``signoff run`` runs bench cell at the three corners of the cell's rows, about 30 s of wall time in its spec group.
 

@@ -146,4 +146,5 @@ Known limits
 - The factor of a quarter from one cell's ripple to four cells' comes from the impulse model, not from a run of four cells. The bench steady measures row c.
 - The least non-overlap is set by the one-inverter lead of the pfet drivers' inputs. It is 348 ps at ff_n40, and mismatch has not been run (row d's 40 samples belong to the bench nonoverlap).
 - With M_D at L = 0.5 um, an nfet switch's gate takes 0.92 ns to 1.07 ns from 10 % to 90 % of VIN as it turns on at tt, 27 C, and S1's and S2's take 0.45 ns and 0.22 ns. At 4.5 MHz that is about 1 % of phase 2, which the sizing's 0.4 ns of non-overlap does not count. Every switch turns off within 0.16 ns.
+- The non-overlap rests mostly on the generator's feedback delay, not on M_D. Bench cell with S1's M_D at L = 0.15 um, in a netlist edited by hand, read 326 ps at ff_n40 and 405 ps at tt_27, so the planned fault of one shortened dead-time device is not expected to fail row d.
 - S1, the drivers on VIN and the logic see the full VIN, up to 1.98 V, above the models' 1.95 V. The stress check is not built yet.
