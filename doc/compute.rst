@@ -261,3 +261,27 @@ The 4-cell converter is not built yet, so this is the architecture's estimate (s
      - about 215
 
 RC extraction of the converter, the twin and the two faulted copies that change the layout would take about 11 to 14 CPU minutes and 2 GB each, about 14 minutes of wall time side by side. With device generation, assembly and pytest, that puts CI at about 45 minutes on 8 cores against its 60 minute limit. The primitive benches already take more than the estimate's 6 CPU minutes, because bench settling alone takes 4 CPU minutes over 15 corners. The first extracted steady run will replace these figures (the design review table, case 21).
+
+Phase source
+------------
+
+The runs below were made on 2026-12-22 on the 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - What
+     - Time
+     - Run
+   * - bench clock on the extracted layout at the 15 corners
+     - 10 min 21 s wall (76 min 9 s user)
+     - ``/usr/bin/time signoff sim signoff/skitile.toml clock -j 8``, with the extraction of ``phase_source``. One corner takes about 5 CPU minutes: the operating point about 25 s at tt_27, each of the 19 starts from the operating point or a forced state 9 s to 12 s, and the ramp start, 10.6 us long, about 100 s (the times between the raw files that tt_27 and ss_n40 wrote).
+   * - bench clock on the schematic at tt_27
+     - 4 min 34 s wall
+     - ``tests/test_clock.py::test_bench_agrees_with_a_grid_count``, one ngspice thread
+   * - drc, lvs and pex of every cell with ``phase_source``
+     - 1 min 22 s wall (3 min 47 s user)
+     - ``signoff run signoff/skitile.toml --only drc,lvs,pex -j 8``; drc 80 s, pex 59 s, lvs 21 s
+
+In ``signoff run`` the clock rows add about 76 CPU minutes, about 10 minutes of wall time on 8 cores and about 38 minutes on 2. One start of 583 ns, about 10 s of CPU at tt_27, is the nearest measure of what the extracted phase source adds to one steady run over its 0.6 us window, against the plan's 2 CPU minutes for that run; the steady bench is not built, so that sum is not measured.

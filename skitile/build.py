@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import BUILD, capstack, cells, converter, matched, schematic, switch
+from . import BUILD, capstack, cells, converter, matched, phase_layout, phase_source, schematic, switch
 from .kit import KitError
 from .magic import GenerationError
 
@@ -24,12 +24,16 @@ def ring_statement(cell, gds, rings):
 
 
 def build_cell(cell, folder):
-    builder = {cells.Switch: switch, cells.CapStack: capstack, cells.Pair: matched, cells.Mirror: matched}[type(cell)]
-    layout, top, rings = builder.build(cell)
+    if isinstance(cell, phase_source.PhaseSource):
+        layout, top, rings = phase_layout.build(cell)
+        phase_source.write(cell, folder / "spice")
+    else:
+        builder = {cells.Switch: switch, cells.CapStack: capstack, cells.Pair: matched, cells.Mirror: matched}[type(cell)]
+        layout, top, rings = builder.build(cell)
+        schematic.write(cell, folder / "spice")
     gds = folder / "gds" / f"{cell.name}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds))
-    schematic.write(cell, folder / "spice")
     statement = folder / "rings" / f"{cell.name}.json"
     statement.parent.mkdir(parents=True, exist_ok=True)
     layout = os.path.relpath(gds, statement.parent)
@@ -45,10 +49,11 @@ def main(argv=None):
     folder = Path(args.out)
     try:
         cell = converter.converter_cell()
+        source = phase_source.phase_source()
     except (OSError, ValueError, KeyError) as error:
-        print(f"converter_cell: {error}", file=sys.stderr)
+        print(f"design point: {error}", file=sys.stderr)
         return 1
-    library = {**cells.CELLS, **{array.name: array for array in converter.arrays()}}
+    library = {**cells.CELLS, **{array.name: array for array in converter.arrays()}, source.name: source}
     names = args.cells or [*library, cell.name]
     unknown = [name for name in names if name not in library and name != cell.name]
     if unknown:

@@ -14,11 +14,18 @@ ALL_CONTACT_LENGTH = 0.26
 
 
 class OneKind:
-    """A cell of one device kind, whose guard ring is an n ring in the well for a pfet and a p ring otherwise."""
+    """A cell of one device kind, whose guard ring is an n ring in the well for a pfet and a p ring otherwise.
+
+    A cell drawn without its ring, for a block that rings many devices at once, is another layout cell.
+    """
 
     @property
     def ring(self):
         return "n" if self.kind.startswith("pfet") else "p"
+
+    @property
+    def cell_name(self):
+        return self.name if self.guarded else f"{self.name}_unguarded"
 
 
 # The converter's peak switch current is about 1 mA for 16 um of switch width. A switch's met2 keeps that peak within
@@ -43,7 +50,7 @@ def on_finger_grid(width):
 
 @dataclasses.dataclass(frozen=True)
 class Switch(OneKind):
-    """One multi-finger MOS device with shared source and drain, in its own guard ring.
+    """One multi-finger MOS device with shared source and drain, in its own guard ring unless guarded is off.
 
     width is one finger's. A finger is at most WIDEST_FINGER wide, so that a stripe between two fingers carries no
     more than the design density in its met2 tine, and its met1's share no more than via1's limit.
@@ -54,6 +61,7 @@ class Switch(OneKind):
     width: float
     length: float
     fingers: int
+    guarded: bool = True
 
     ports = ("D", "G", "S", "B")
     template = "switch.spice.j2"
@@ -171,6 +179,7 @@ class Pair(OneKind):
     width: float
     length: float
     units: int
+    guarded: bool = True
 
     ports = ("D1", "D2", "G1", "G2", "S", "B")
     template = "pair.spice.j2"
@@ -194,7 +203,7 @@ class Mirror(OneKind):
     """A 1:ratio mirror in one row of two-finger units, the reference (R) among the output (O), with end dummies.
 
     Every gate is contacted at the top and tied to IN. The reference drains are joined on the top third of the row
-    and the output drains on the bottom third.
+    and the output drains on the bottom third; stripes too short for three plates are joined beside the row.
     """
 
     name: str
@@ -203,6 +212,7 @@ class Mirror(OneKind):
     length: float
     ratio: int
     units: int = 1
+    guarded: bool = True
 
     ports = ("IN", "OUT", "S", "B")
     template = "mirror.spice.j2"

@@ -212,7 +212,7 @@ def hierarchy(cell):
 
 
 def subcircuit(one):
-    if isinstance(one, (cells.Switch, cells.CapStack)):
+    if isinstance(one, (cells.Switch, cells.CapStack, cells.Mirror)):
         return render(one.template, cell=one, **dataclasses.asdict(one))
     return render(one.template, cell=one)
 

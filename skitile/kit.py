@@ -36,6 +36,7 @@ VIA2_MET2_ENCLOSURE, VIA2_MET2_END, VIA2_MET3_ENCLOSURE = 40, 85, 65
 MET1_SPACE = MET2_SPACE = 140
 TAP_LICON_ENCLOSURE = 120
 IMPLANT_ENCLOSURE = 125
+IMPLANT_SPACE = 380  # nsd.2, psd.2
 NWELL_TAP_ENCLOSURE = 180
 NWELL_PTAP_SPACE = 340
 DIFF_TAP_SPACE = 270
@@ -49,6 +50,16 @@ MCON_DC_MA, VIA1_DC_MA = 0.36, 0.29
 # metal3 beside a MiM: unrelated metal3 keeps clear of capm, and wide metal3 keeps its own spacing
 MIM_UNRELATED_METAL3 = 1340
 WIDE_METAL3_SPACE = 400
+
+# met3 and met4 wiring over the devices (m3.2, m3.6, m4.2, m4.4a; areas in nm2)
+MET3_SPACE = MET4_SPACE = 300
+MET3_AREA = MET4_AREA = 240000
+
+# via3's enclosure by met3 on two adjacent sides, and by met4 (via3.5, m4.3)
+VIA3_MET3_END, VIA3_MET4_ENCLOSURE = 90, 65
+
+# diffusion to the nearest tap of the other type (LU.2 of Magic's rules)
+LATCHUP_TAP_DISTANCE = 15000
 GRID = 5
 
 # devices that Magic draws, with the least sizes of its generators in um

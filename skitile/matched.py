@@ -12,6 +12,8 @@ CLEARANCE = 300  # row to ring tap
 RAIL_HEIGHT = kit.VIA1_SIZE + 2 * kit.VIA1_ENCLOSURE
 LINK_OVERLAP = 100  # lap a dummy's gate link onto its stripe
 TAB_WIDTH = 300
+ACCESS = 600  # length of a port's end left free for a via stack to met4
+STRAP_HEIGHT = kit.VIA2_SIZE + 2 * kit.VIA2_MET2_END  # a met2 strap or plate that holds via2
 
 
 @dataclasses.dataclass(frozen=True)
@@ -38,6 +40,19 @@ class Drawing:
     centre: db.Point
     stripes: list
     pads: list
+
+
+@dataclasses.dataclass(frozen=True)
+class RowDrawing:
+    """A drawn row with its rings, and on each drain and source port a box where a via stack up to met4 fits
+
+    rising names the port whose met2 can also leave the row straight upwards from its box.
+    """
+
+    cell: db.Cell
+    rings: list
+    access: dict
+    rising: str
 
 
 def read_device(layout, gds):
@@ -75,6 +90,14 @@ def zones(low, high):
     return found
 
 
+def fits_thirds(low, high):
+    try:
+        zones(low, high)
+    except ValueError:
+        return False
+    return True
+
+
 def close_npc(layout, top):
     """Fill NPC gaps between neighbouring units that are narrower than the kit's spacing"""
     shapes = sorted((polygon.bbox() for polygon in geometry.region(layout, top, kit.NPC).merged().each()),
@@ -87,8 +110,13 @@ def close_npc(layout, top):
 
 def build(spec, layout=None):
     layout = layout or db.Layout()
+    drawing = draw(spec, layout)
+    return layout, drawing.cell, drawing.rings
+
+
+def draw(spec, layout):
     layout.dbu = 0.001
-    top = layout.create_cell(spec.name)
+    top = layout.create_cell(spec.cell_name)
 
     # generate a unit and a dummy
     unit = read_device(layout, magic.generate(spec.kind, w=spec.width, l=spec.length, nf=2, guard=0, topc=1, botc=0))
@@ -103,7 +131,9 @@ def build(spec, layout=None):
     high = unit.stripes[0].top - unit.centre.y
     if (dummy.stripes[0].bottom - dummy.centre.y, dummy.stripes[0].top - dummy.centre.y) != (low, high):
         raise ValueError(f"{spec.name}: the dummy's stripes do not line up with the units'")
-    third = zones(low, high)
+    # A mirror's stripes that are too short for three plates are joined beside the row instead.
+    beside = isinstance(spec, cells.Mirror) and not fits_thirds(low, high)
+    third = None if beside else zones(low, high)
     role = roles(spec)
 
     # place the units and end dummies
@@ -126,14 +156,15 @@ def build(spec, layout=None):
 
     # join each stripe to its plate
     half = unit.stripes[0].width() // 2
-    for x, _, zone in stripes:
-        via_column(layout, top, db.Box(x - half, low, x + half, high), *third[zone])
+    if not beside:
+        for x, _, zone in stripes:
+            via_column(layout, top, db.Box(x - half, low, x + half, high), *third[zone])
 
-    # draw three met2 plates
-    margin = kit.VIA1_SIZE // 2 + kit.VIA1_ENCLOSURE + kit.VIA1_END
-    left = min(x for x, _, _ in stripes) - margin
-    right = max(x for x, _, _ in stripes) + margin
-    plates = {zone: geometry.box(layout, top, kit.MET2, left, bottom, right, upper) for zone, (bottom, upper) in third.items()}
+        # draw three met2 plates
+        margin = kit.VIA1_SIZE // 2 + kit.VIA1_ENCLOSURE + kit.VIA1_END
+        left = min(x for x, _, _ in stripes) - margin
+        right = max(x for x, _, _ in stripes) + margin
+        plates = {zone: geometry.box(layout, top, kit.MET2, left, bottom, right, upper) for zone, (bottom, upper) in third.items()}
 
     # draw the gate rails
     every = [pad for side in pads.values() for pad in side]
@@ -160,6 +191,17 @@ def build(spec, layout=None):
             else:
                 geometry.box(layout, top, kit.MET1, x - half, pad.bottom, x + half, low + LINK_OVERLAP)
 
+    if beside:
+        lower = [pad for found in dummy_pads for pad in found if pad.top < 0]
+        found = join_beside(layout, top, stripes, half, low, high, rails["top"], lower)
+        rings = [ring.around(layout, top, CLEARANCE, spec.ring, "B")] if spec.guarded else []
+        access = {}
+        for net, (pair, shape) in found.items():
+            geometry.label(layout, top, pair, net, shape.center().x, shape.center().y)
+            left = shape.right - ACCESS if net == "OUT" else shape.left
+            access[net] = (pair, db.Box(left, shape.bottom, left + ACCESS, shape.top))
+        return RowDrawing(top, rings, access, "IN")
+
     # diode-connect the mirror's reference
     if isinstance(spec, cells.Mirror):
         middle = last // 2
@@ -169,7 +211,7 @@ def build(spec, layout=None):
         geometry.square(layout, top, kit.VIA1, middle, via_y, kit.VIA1_SIZE)
 
     # tie the guard ring to B
-    guard = ring.around(layout, top, CLEARANCE, spec.ring, "B")
+    rings = [ring.around(layout, top, CLEARANCE, spec.ring, "B")] if spec.guarded else []
 
     # label the ports
     nets = {"middle": "S"} | {one.drain_side: one.drain for one in role.values()}
@@ -179,4 +221,49 @@ def build(spec, layout=None):
         net = next(one.gate for one in role.values() if one.gate_side == side)
         if net not in nets.values():
             geometry.label(layout, top, kit.MET1, net, rail.center().x, rail.center().y)
-    return layout, top, [guard]
+
+    # leave the top plate's port by its left end, S in the middle and the bottom plate's by its right end
+    ends = {"top": (plates["top"].left, plates["top"].left + ACCESS),
+            "middle": (plates["middle"].center().x - ACCESS // 2, plates["middle"].center().x + ACCESS // 2),
+            "bottom": (plates["bottom"].right - ACCESS, plates["bottom"].right)}
+    access = {nets[zone]: (kit.MET2, db.Box(ends[zone][0], plate.bottom, ends[zone][1], plate.top)) for zone, plate in plates.items()}
+    return RowDrawing(top, rings, access, nets["top"])
+
+
+def join_beside(layout, top, stripes, half, low, high, rail, dummy_pads):
+    """Join a short row's stripes beside it; returns the IN strap, the S rail and the OUT plate with their layers.
+
+    Each drain stripe has via1 along its length under a met2 riser. The reference drains rise to a met2 strap over the
+    gate rail, which diode-connects them, and the output drains fall to the OUT plate below the row. Each source stripe
+    runs down on met1 to the S rail, which lies between the row and the OUT plate and takes in the dummies' lower
+    gate pads, so no source leg runs beside a pad.
+    """
+    columns = [(net, via_column(layout, top, db.Box(x - half, low, x + half, high), low, high)) for x, net, _ in stripes if net != "S"]
+    sources = [x for x, net, _ in stripes if net == "S"]
+    outputs = [column for net, column in columns if net == "OUT"]
+
+    # run the S rail below the row, with room for a via stack beyond its left end
+    rail_top = max([low - 2 * kit.MET1_SPACE] + [pad.top for pad in dummy_pads])
+    rail_bottom = min([rail_top - RAIL_HEIGHT] + [pad.bottom for pad in dummy_pads])
+    source = geometry.box(layout, top, kit.MET1, min(sources) - half - ACCESS, rail_bottom, max(sources) + half, rail_top)
+    for x in sources:
+        geometry.box(layout, top, kit.MET1, x - half, source.bottom, x + half, low + LINK_OVERLAP)
+
+    # lay the IN strap over the gate rail
+    middle = rail.center().y
+    strap = geometry.box(layout, top, kit.MET2, rail.left, middle - STRAP_HEIGHT // 2, rail.right,
+                         middle + STRAP_HEIGHT - STRAP_HEIGHT // 2)
+    geometry.square(layout, top, kit.VIA1, rail.center().x, middle, kit.VIA1_SIZE)
+
+    # lay the OUT plate below the S rail, with room for a via stack beyond its right end
+    plate_top = source.bottom - ZONE_GAP
+    plate = geometry.box(layout, top, kit.MET2, min(one.left for one in outputs), plate_top - STRAP_HEIGHT,
+                         max(one.right for one in outputs) + ACCESS, plate_top)
+
+    # join the drains to the strap and the plate
+    for net, column in columns:
+        if net == "OUT":
+            geometry.box(layout, top, kit.MET2, column.left, plate.bottom, column.right, column.top)
+        else:
+            geometry.box(layout, top, kit.MET2, column.left, column.bottom, column.right, strap.top)
+    return {"IN": (kit.MET2, strap), "S": (kit.MET1, source), "OUT": (kit.MET2, plate)}

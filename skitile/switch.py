@@ -13,6 +13,8 @@ whole finger, which keeps the coupling from drain to source low. The gate pads a
 each end of the device and a bar on its left, clear of both buses.
 """
 
+import dataclasses
+
 import klayout.db as db
 
 from . import cells, geometry, kit, magic, ring
@@ -63,10 +65,26 @@ def bus_height(cell_spec):
     return max(BUS_LEAST, kit.snap(needed * 1000 + kit.GRID / 2))
 
 
+@dataclasses.dataclass(frozen=True)
+class Drawing:
+    """A drawn switch with its gate bar, drain bus and source bus, in the cell's own coordinates"""
+
+    cell: db.Cell
+    bar: db.Box
+    drain: db.Box
+    source: db.Box
+    rings: list
+
+
 def build(cell_spec, layout=None):
     layout = layout or db.Layout()
+    drawing = draw(cell_spec, layout)
+    return layout, drawing.cell, drawing.rings
+
+
+def draw(cell_spec, layout):
     layout.dbu = 0.001
-    top = layout.create_cell(cell_spec.name)
+    top = layout.create_cell(cell_spec.cell_name)
     gds = magic.generate(cell_spec.kind, w=cell_spec.width, l=cell_spec.length, nf=cell_spec.fingers, guard=0, viasrc=0)
     device = geometry.read_cell(layout, gds)
     top.insert(db.CellInstArray(device.cell_index(), db.Trans()))
@@ -91,7 +109,7 @@ def build(cell_spec, layout=None):
     upper = [pad for pad in pads if pad.center().y > 0]
     lower = [pad for pad in pads if pad.center().y < 0]
     straps = [strap(layout, top, group, bar_left) for group in (upper, lower) if group]
-    geometry.box(layout, top, kit.MET1, bar_left, min(one.bottom for one in straps), bar_right, max(one.top for one in straps))
+    bar = geometry.box(layout, top, kit.MET1, bar_left, min(one.bottom for one in straps), bar_right, max(one.top for one in straps))
 
     # drain bus (met2) above the top strap and source bus (met3) below the bottom one, each as wide as the stripes
     height = bus_height(cell_spec)
@@ -106,9 +124,9 @@ def build(cell_spec, layout=None):
         geometry.box(layout, top, kit.MET3, stack.left, source.top, stack.right, stack.top)
 
     # guard ring tied to B
-    guard = ring.around(layout, top, CLEARANCE, cell_spec.ring, "B")
+    rings = [ring.around(layout, top, CLEARANCE, cell_spec.ring, "B")] if cell_spec.guarded else []
 
     geometry.label(layout, top, kit.MET2, "D", drain.center().x, drain.center().y)
     geometry.label(layout, top, kit.MET3, "S", source.center().x, source.center().y)
     geometry.label(layout, top, kit.MET1, "G", straps[0].center().x, straps[0].center().y)
-    return layout, top, [guard]
+    return Drawing(top, bar, drain, source, rings)

@@ -1,7 +1,7 @@
 Clock ring stopped state
 ========================
 
-This study is of the first plan's clock ring, a ring of four differential stages. It found the stopped state that the design review records as finding 11, and the plan replaced that ring with a single-ended ring of five stages at 2f and four flops (the architecture, section 1.5), which has no differential stage to latch. The revised phase source is not built yet (``plan:bench:clock`` and ``plan:bench:clock_forced_starts`` in ``signoff/pending``). The text below describes the first plan's ring and is kept as the record of that finding.
+This study is of the first plan's clock ring, a ring of four differential stages. It found the stopped state that the design review records as finding 11, and the plan replaced that ring with a single-ended ring of five stages at 2f and four flops (the architecture, section 1.5), which has no differential stage to latch. The revised phase source is built (the phase source datasheet), and its bench ``clock`` starts it from the DC point, the forced ring and flop states and a ramp of VIN at all 15 corners; its rows stand in ``signoff/pending``. The text below describes the first plan's ring and is kept as the record of that finding.
 
 The clock ring closes four differential stages with one crossing, so its common mode passes four inversions and can latch with p = n in every stage (stages 1 and 3 high, 2 and 4 low, every cell in phase 1). The deck ``benches/studies/clock_ring_stopped.sp`` holds the planned ring as a schematic at tt, 27 C and 1.8 V, with L = 2 um starving devices, L = 0.25 um switches, a 3 uA diode bias, the pair at 0.3 of the main current and 30 fF on each output.
 The deck loads no models. You run it with ``make clock-ring-stopped``, which writes a copy into ``build/studies/clock_ring_stopped`` with a ``.lib`` line of the kit's tt section under ``$PDK_ROOT``, next to a ``.spiceinit`` that sets ``ngbehavior=hsa``, ``ng_nomodcheck`` and ``num_threads=1``.

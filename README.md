@@ -20,6 +20,7 @@ Every device is drawn by the kit's own Magic generators from a Tcl script that s
 | pair_p192 | two pfet_01v8 of 24 fingers of 8 um, L = 0.3 um, in ABBA six times with end dummies | 192 um each | D1 D2 G1 G2 S B | n+ tap ring in the n-well, on B | input pair of the front end's amplifier, which suits only the rail's 0.66 V end |
 | mirror_n4 | nfet_01v8 1:4 mirror, 2 and 8 fingers of 2 um, L = 4 um, in OOROO with end dummies | 4 uA from 1 uA | IN OUT S B | p+ tap ring in the substrate, on B | 1:4 bias mirror, such as the one through which the phase source's ring takes its starving current |
 | mirror_p4 | pfet_01v8 1:4 mirror, 2 and 8 fingers of 2 um, L = 2 um, in OOROO with end dummies | 4 uA from 1 uA | IN OUT S B | n+ tap ring in the n-well, on B | 1:4 bias mirror, like mirror_n4 |
+| phase_source | 5-stage starved ring at 2f with taps R0 and R2, four flops, four output gates and a MOS-only reference with its start-up, all of switch and mirror cells drawn without their own rings | 8044 um2 | VIN GND OUT0 OUT1 OUT2 OUT3 | a ring around each group of rows, from the guard-ring generator | the converter's four interleaving clocks at f; its clock rows are not met on the extracted layout yet ([Phase source](doc/phase_source.rst)) |
 
 A switch has shared source and drain diffusions, and its current leaves every stripe along the stripe's whole length. Each drain stripe feeds a met2 tine through via1, and the tine runs up to the D bus. Each source stripe feeds a met3 tine through stacks of mcon, via1 and via2, and the tine runs down to the S bus. The gate contacts at both ends of the fingers are joined by met1 straps and a bar. `Switch.sized` splits a total width into the fewest fingers that keep the converter's peak current within the design density. switch_n10 and switch_p39 are checked by drc, lvs and pex like the others, and no bench measures them. Ports are labelled on metal in the top cell. The design, figures and limits are in [Switch cells](doc/switch.rst).
 
@@ -27,7 +28,7 @@ A capacitor stack puts MiM units over pfet MOS capacitors in accumulation, with 
 
 The common-centroid pair and the mirror are one row of two-finger units with a dummy finger at each end. Three met2 plates run along the row, one for each drain net and one for S, and the gate contacts of each device are joined by a met1 rail. The pair's second device is the first one mirrored about the row, so both have wiring of the same length on the same layers. Their offset and ratio figures are in [Common-centroid pair and mirror](doc/matched.rst).
 
-The converter's design point (clock, capacitors and switch widths) comes from the sizing code, which reads tables of the library's extracted switches and capacitor stack and of the converter cell's bench, and writes `skitile/data/design_point.toml` for the cell generators. The model, the design point and its figures at every corner are in [Converter sizing](doc/sizing.rst). One converter cell, with its flying capacitors, switches, non-overlap generator and dead-time drivers, is built as a schematic of library cells only, and its bench runs one cell at a quarter of the load ([Converter cell](doc/converter.rst)). The 4-cell converter and the cell's layout are not built yet, and `signoff/pending` lists them.
+The converter's design point (clock, capacitors and switch widths) comes from the sizing code, which reads tables of the library's extracted switches and capacitor stack and of the converter cell's bench, and writes `skitile/data/design_point.toml` for the cell generators. The model, the design point and its figures at every corner are in [Converter sizing](doc/sizing.rst). One converter cell, with its flying capacitors, switches, non-overlap generator and dead-time drivers, is built as a schematic of library cells only, and its bench runs one cell at a quarter of the load ([Converter cell](doc/converter.rst)). The 4-cell converter and the cell's layout are not built yet, and `signoff/pending` lists them. The phase source, which makes the four interleaving clocks, is built as a schematic and a layout of library cells, and bench `clock` starts it 20 ways at every corner ([Phase source](doc/phase_source.rst)); its rows are not met yet and stand in `signoff/pending`.
 
 ## Building and testing
 
