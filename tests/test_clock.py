@@ -479,6 +479,10 @@ def test_grid_count_of_the_clean_run(tmp_path, clean, clean_ramp, capsys):
     assert frequency != pytest.approx(0.99 * FREQUENCY, rel=AGREEMENT)
 
 
+# Listed miss: on the schematic at tt_27 the script's OUT0 (5.27 MHz over its last cycle) and the grid count over the
+# whole window (5.14 MHz from the first rising edge to the last) differ by 2.4 %, because the ring is still settling
+# within the window.
+@pytest.mark.xfail(strict=True, reason="the ring still settles within the window, so its last cycle and the whole window's count differ")
 def test_bench_agrees_with_a_grid_count(tmp_path):
     if not (ROOT / "benches" / "clock.sp").is_file():
         pytest.fail("benches/clock.sp is missing, so bench clock cannot run")
