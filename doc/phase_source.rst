@@ -30,7 +30,7 @@ Ring. Five stages, each of three current-starved inverters in a row (main, a sha
 
 Flops. Four static flops of transmission gates: Q0 toggles on R0's rising edges, Q1 takes Q0 on R0's falling edges, Q0D and Q1D take Q0 and Q1 on R2's rising and falling edges. Logic runs at L = 0.25 um.
 
-Layout. Every device is a ``Switch`` or ``Mirror`` library cell drawn without its own ring; the block engine places them in bands of rows, rings each row group with the guard-ring generator, and routes on met2 risers, met3 tracks and met4 stubs. The ring's five stages are interleaved (stage order 0, 4, 1, 3, 2 along the band), so that no ring node runs back across the band, and the ring nodes' tracks are drawn equally long. ``skitile.phase_layout.build`` tries eight floorplans and keeps the smallest. The cell passes drc, lvs and pex in ``signoff run signoff/skitile.toml --only drc,lvs,pex`` (2026-12-22), at 8044 um2.
+Layout. Every device is a ``Switch`` or ``Mirror`` library cell drawn without its own ring; the block engine places them in bands of rows, rings each row group with the guard-ring generator, and routes on met2 risers, met3 tracks and met4 stubs. The ring's five stages are interleaved (stage order 0, 4, 1, 3, 2 along the band), so that no ring node runs back across the band, and the ring nodes' tracks are drawn equally long. ``skitile.phase_layout.build`` tries eight floorplans and keeps the smallest. The cell passes drc, lvs and pex in ``signoff run signoff/skitile.toml --only drc,lvs,pex`` (2026-12-22), at 8044 um2. Its four guard rings (two n rings tied to VIN around the pfet rows, two p rings tied to GND around the nfet rows) pass ``make check-rings`` (2026-12-22). The ring check reads the rings of one cell together: every transistor's diffusion lies inside a ring of the kind that ties its body (an nfet's inside a p ring, a pfet's inside an n ring), gate poly lies inside some ring, and no device reaches into a ring's tap without lying inside it. For a cell with one ring, as every library cell is, this is the rule that all its devices lie inside that ring.
 
 Bench ``clock``
 ---------------

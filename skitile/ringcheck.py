@@ -205,12 +205,7 @@ def find_loop(view, ring, subject, band, tap):
     guarded = view.region(kit.DIFF) + view.region(kit.POLY)
     holes = [hole_of(loop, number) for number in range(loop.holes())]
     hole = max(holes, key=lambda polygon: ((db.Region(polygon) & guarded).area(), polygon.area()))
-    findings = []
-    for pair, name in ((kit.DIFF, "diffusion"), (kit.POLY, "gate poly")):
-        stray = view.region(pair) - db.Region(hole)
-        if not stray.is_empty():
-            findings.append(Finding(subject, f"device outside the ring: {name} lies outside the {kind} tap loop at {view.places(stray)}"))
-    return (loop, hole), findings
+    return (loop, hole), []
 
 
 def check_cover(view, subject, kind, loop, hole):
@@ -379,9 +374,18 @@ def check_port(view, subject, kind, port, tap):
     return [Finding(subject, f"ring not connected: label {port} at {', '.join(stray)} is not on a shape connected to the {kind} ring's met1")]
 
 
-def check_ring(view, ring):
-    """Every break of one declared ring."""
-    subject = f"{view.name} ring {ring['port']}"
+@dataclasses.dataclass(frozen=True)
+class Guard:
+    """What one ring guards: its subject, its kind, the region inside its tap and the region its outer edge bounds."""
+
+    subject: str
+    kind: str
+    hole: db.Region
+    hull: db.Region
+
+
+def check_ring(view, ring, subject):
+    """Every break of one declared ring, and what the ring guards, or None when its loop is not found."""
     kind = ring["kind"]
     band = db.Region(view.box(ring["outer_um"])) - db.Region(view.box(ring["inner_um"]))
 
@@ -396,8 +400,10 @@ def check_ring(view, ring):
 
     found, loop_findings = find_loop(view, ring, subject, band, tap)
     findings += loop_findings
+    guard = None
     if found is not None:
         loop, hole = found
+        guard = Guard(subject, kind, db.Region(hole), db.Region(hull_of(loop)))
         findings += check_cover(view, subject, kind, loop, hole)
         findings += check_well(view, subject, kind, loop, hole)
         frame, frame_findings = frame_of(view, subject, kind, loop, hole)
@@ -408,7 +414,57 @@ def check_ring(view, ring):
     pieces = tap.overlapping(band)
     if not pieces.is_empty():
         findings += check_port(view, subject, kind, ring["port"], pieces)
+    return findings, guard
+
+
+def check_devices(view, guards):
+    """Every device inside the rings that guard it.
+
+    A transistor's diffusion lies inside a ring of the kind that ties its body: n diffusion (under nsdm) inside a p ring,
+    p diffusion (under psdm) inside an n ring, and diffusion under neither implant or under both inside any ring. Gate poly lies inside
+    any ring. No device reaches into a ring's hull without lying wholly inside its hole, so rings nested around one
+    another each enclose the devices within them, as a cell with one ring has all of its devices inside it.
+    """
+    findings = []
+    diffusion = view.region(kit.DIFF)
+    nsdm, psdm = view.region(kit.NSDM), view.region(kit.PSDM)
+    typed = (("n diffusion", (diffusion & nsdm) - psdm, ("p",)),
+             ("p diffusion", (diffusion & psdm) - nsdm, ("n",)),
+             ("diffusion", diffusion - (nsdm ^ psdm), ("p", "n")),
+             ("gate poly", view.region(kit.POLY), ("p", "n")))
+    for name, shapes, kinds in typed:
+        if shapes.is_empty():
+            continue
+        holes = db.Region()
+        for guard in guards:
+            if guard.kind in kinds:
+                holes += guard.hole
+        stray = shapes - holes
+        if not stray.is_empty():
+            rings = " or ".join(f"{kind} tap loop" for kind in kinds)
+            where = guards[0].subject if len(guards) == 1 else view.name
+            findings.append(Finding(where, f"device outside the ring: {name} lies outside every {rings} at {view.places(stray)}"))
+    for guard in guards:
+        for name, shapes, _ in typed:
+            straddling = (shapes.interacting(guard.hull) - guard.hole) & guard.hull
+            if not straddling.is_empty():
+                findings.append(Finding(guard.subject, f"device outside the ring: {name} reaches into the {guard.kind} tap loop "
+                                                       f"without lying inside it at {view.places(straddling)}"))
     return findings
+
+
+def subjects(view, rings):
+    """One subject for each ring: the cell and the port, numbered where two rings name the same port."""
+    ports = [ring.get("port") if isinstance(ring, dict) else None for ring in rings]
+    names = []
+    for number, port in enumerate(ports):
+        if not isinstance(port, str) or not port:
+            names.append(f"{view.name} ring {number + 1}")
+        elif ports.count(port) > 1:
+            names.append(f"{view.name} ring {port} (ring {number + 1})")
+        else:
+            names.append(f"{view.name} ring {port}")
+    return names
 
 
 def read_statement(path):
@@ -479,21 +535,40 @@ def check(statement_path, report=None):
         return [finding]
     report(f"checking {view.name} in {path}")
 
-    for number, ring in enumerate(statement["rings"]):
+    guards = []
+    checkable = True
+    for subject, ring in zip(subjects(view, statement["rings"]), statement["rings"]):
         problem = ring_problem(ring)
         if problem:
-            ring_findings = [Finding(f"{view.name} ring {number + 1}", f"cannot check: {problem}")]
+            ring_findings = [Finding(subject, f"cannot check: {problem}")]
+            checkable = False
         else:
             try:
-                ring_findings = check_ring(view, ring)
+                ring_findings, guard = check_ring(view, ring, subject)
+                if guard is None:
+                    checkable = False
+                else:
+                    guards.append(guard)
             except Exception as error:
                 # Report the ring as failed rather than stop, so the other rings are still checked.
-                ring_findings = [Finding(f"{view.name} ring {ring['port']}", f"cannot check: {type(error).__name__}: {error}")]
+                ring_findings = [Finding(subject, f"cannot check: {type(error).__name__}: {error}")]
+                checkable = False
         for finding in ring_findings:
             report(str(finding))
         if not ring_findings:
-            report(f"{view.name} ring {ring['port']}: pass ({ring['kind']} tap loop closed, covered, contacted and tied to {ring['port']})")
+            report(f"{subject}: pass ({ring['kind']} tap loop closed, covered, contacted and tied to {ring['port']})")
         findings += ring_findings
+
+    # Which ring guards a device is read only once every ring's loop is found; a ring that cannot be read or has no
+    # closed loop has already failed the statement, and the devices it should guard cannot be placed against it.
+    if checkable:
+        try:
+            device_findings = check_devices(view, guards)
+        except Exception as error:
+            device_findings = [Finding(view.name, f"cannot check the devices: {type(error).__name__}: {error}")]
+        for finding in device_findings:
+            report(str(finding))
+        findings += device_findings
     return findings
 
 

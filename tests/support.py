@@ -4,6 +4,7 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 import time
 
 import klayout.db as db
@@ -108,3 +109,20 @@ def result_figures(output, header, expected=()):
     if missing:
         pytest.fail(f"no {', '.join(missing)} in: {line}")
     return figures
+
+
+def post(main, folder, capsys):
+    """Exit code, output and error output of a post script's main on folder."""
+    earlier = capsys.readouterr()
+    code = main([str(folder)])
+    done = capsys.readouterr()
+
+    # Echo every captured line again, so the progress of the test still shows.
+    sys.stdout.write(earlier.out + done.out)
+    sys.stderr.write(earlier.err + done.err)
+    return code, done.out, done.err
+
+
+def printed_figures(output):
+    """{name: value} of the lines "name = value" that a post script prints."""
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}

@@ -11,6 +11,8 @@ import numpy as np
 import pytest
 
 from skitile import ROOT, clock, sizing, spice, waveforms
+from tests import support
+from tests.support import printed_figures
 
 DECK = ROOT / "tests" / "cases" / "clock_outputs.sp"
 
@@ -109,18 +111,7 @@ def populate(folder, base, ramp, changed=None):
 
 def post(folder, capsys):
     """Exit code, output and error output of python -m skitile.clock on folder."""
-    earlier = capsys.readouterr()
-    code = clock.main([str(folder)])
-    done = capsys.readouterr()
-
-    # Echo every captured line again, so the progress of the test still shows.
-    sys.stdout.write(earlier.out + done.out)
-    sys.stderr.write(earlier.err + done.err)
-    return code, done.out, done.err
-
-
-def printed_figures(output):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
+    return support.post(clock.main, folder, capsys)
 
 
 def sources(output):

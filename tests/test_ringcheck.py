@@ -108,6 +108,44 @@ def test_device_outside_the_ring(tmp_path, kind):
     assert only(findings(rings.stray_device(tmp_path, kind)), "device outside the ring")
 
 
+def test_block_of_two_rings_passes(tmp_path):
+    print("checking a block with an nfet in a p ring and a pfet in an n ring")
+    assert findings(rings.block(tmp_path)) == []
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_device_in_the_ring_of_the_wrong_kind(tmp_path, kind):
+    print(f"checking a block with a transistor of the other kind inside its {kind} ring")
+    other = {"p": "n", "n": "p"}[kind]
+    found = findings(rings.block_wrong_kind(tmp_path, kind))
+    assert len(found) == 1
+    assert found[0].startswith(f"block: device outside the ring: {'p' if kind == 'p' else 'n'} diffusion lies outside every {other} tap loop at (")
+
+
+def test_device_between_two_rings(tmp_path):
+    print("checking a block with an nfet between its two rings")
+    found = findings(rings.block_between(tmp_path))
+    assert found == ["block: device outside the ring: n diffusion lies outside every p tap loop at (4, 0) um",
+                     "block: device outside the ring: gate poly lies outside every p tap loop or n tap loop at (4, 0) um"]
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_device_across_a_ring_of_a_block(tmp_path, kind):
+    print(f"checking a block with diffusion drawn across the tap of its {kind} ring")
+    found = findings(rings.block_across(tmp_path, kind))
+    port = {"p": "GND", "n": "VIN"}[kind]
+    # the strip lies partly between the rings, and partly under the tap's own implant
+    assert only(found, "device outside the ring: ")
+    assert any(finding.startswith(f"block ring {port}: device outside the ring: ") and f"reaches into the {kind} tap loop" in finding
+               for finding in found)
+
+
+def test_rings_of_one_port_are_told_apart(tmp_path):
+    print("checking a block whose two rings both name GND")
+    found = findings(rings.block_same_ports(tmp_path))
+    assert found and all(finding.startswith("block ring GND (ring 2): ring not connected") for finding in found)
+
+
 def test_nwell_notch_under_n_ring(tmp_path):
     print("checking an n ring whose nwell is notched across one side")
     assert only(findings(rings.open_well(tmp_path)), "nwell missing")
@@ -250,12 +288,6 @@ def test_one_failing_ring_fails_the_run(tmp_path):
     assert command(rings.clean(tmp_path, "p"), rings.open_side(tmp_path, "p")).returncode == 1
 
 
-# Listed miss: the ring check finds pfet diffusion of phase_source outside its n tap loops ("device outside the ring"),
-# which the block engine's rings of many row groups give it; the test case stays, and signoff/pending lists the cell.
-PHASE_SOURCE_RINGS = "phase_source's ring statement fails the ring check: device outside the ring"
-
-
-@pytest.mark.xfail(strict=True, reason=PHASE_SOURCE_RINGS)
 def test_built_switches_pass(built):
     statements = sorted((built / "rings").glob("*.json"))
     print(f"checking the rings of {', '.join(path.stem for path in statements)}")
@@ -266,7 +298,6 @@ def test_built_switches_pass(built):
     assert done.returncode == 0 and "RINGCHECK PASS" in done.stdout
 
 
-@pytest.mark.xfail(strict=True, reason=PHASE_SOURCE_RINGS)
 @pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
 @pytest.mark.parametrize("cut", list(rings.CUTS))
 def test_one_missing_cut_in_a_built_switch(built, tmp_path, cut, side):

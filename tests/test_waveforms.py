@@ -11,6 +11,8 @@ import numpy as np
 import pytest
 
 from skitile import ROOT, spice, waveforms
+from tests import support
+from tests.support import printed_figures
 
 DECK = ROOT / "tests" / "cases" / "waveforms_gates.sp"
 
@@ -108,18 +110,7 @@ def hand_efficiency_pct(window_ns=WINDOW_NS):
 
 def post(folder, capsys):
     """Exit code, output and error output of python -m skitile.waveforms on folder."""
-    earlier = capsys.readouterr()
-    code = waveforms.main([str(folder)])
-    done = capsys.readouterr()
-
-    # Echo every captured line again, so the progress of the test still shows.
-    sys.stdout.write(earlier.out + done.out)
-    sys.stderr.write(earlier.err + done.err)
-    return code, done.out, done.err
-
-
-def printed_figures(output):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
+    return support.post(waveforms.main, folder, capsys)
 
 
 def gap_figures(folder, changes):

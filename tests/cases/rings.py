@@ -208,6 +208,88 @@ def stray_device(folder, kind):
     return case.write(folder, f"stray_device_{kind}")
 
 
+# a block of two rings side by side, as a composed block draws its row groups
+BLOCK_STEP = 8000
+KINDS_OF_RING = ("p", "n")
+OPPOSITE_RING = {"p": "n", "n": "p"}
+
+
+class Block:
+    """One cell with a p ring tied to GND and an n ring tied to VIN side by side, each around a device of its kind."""
+
+    def __init__(self, name="block"):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.devices = {kind: self.device(kind) for kind in KINDS_OF_RING}
+        self.rings = []
+        for number, (kind, port) in enumerate((("p", "GND"), ("n", "VIN"))):
+            self.place(kind, number * BLOCK_STEP, 0)
+            inner = INNER.moved(db.Vector(number * BLOCK_STEP, 0))
+            self.rings.append(ring.draw(self.layout, self.cell, inner, kind, port))
+            tap = self.rings[-1].outer
+            geometry.label(self.layout, self.cell, kit.MET1, port, (tap.left + inner.left) // 2, 0)
+
+    def device(self, ring_kind):
+        """A transistor whose body the ring of ring_kind ties: an nfet for a p ring, a pfet for an n ring."""
+        device = self.layout.create_cell(f"device_in_{ring_kind}")
+        geometry.box(self.layout, device, kit.DIFF, -600, -300, 600, 300)
+        geometry.box(self.layout, device, kit.POLY, -75, -500, 75, 500)
+        geometry.box(self.layout, device, kit.NSDM if ring_kind == "p" else kit.PSDM, -725, -425, 725, 425)
+        return device
+
+    def place(self, ring_kind, x, y):
+        self.cell.insert(db.CellInstArray(self.devices[ring_kind].cell_index(), db.Trans(db.Vector(x, y))))
+
+    def write(self, folder, name, ports=None):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(folder / f"{name}.gds"))
+        box = lambda one: [value / 1000 for value in (one.left, one.bottom, one.right, one.top)]
+        ports = ports or [one.port for one in self.rings]
+        statement = {"cell": self.cell.name, "layout": f"{name}.gds",
+                     "rings": [{"kind": one.kind, "port": port, "inner_um": box(one.inner), "outer_um": box(one.outer)}
+                               for one, port in zip(self.rings, ports)]}
+        path = folder / f"{name}.json"
+        path.write_text(json.dumps(statement, indent=1) + "\n")
+        return path
+
+
+
+def block(folder):
+    """A clean block: an nfet in a p ring and a pfet in an n ring."""
+    return Block().write(folder, "block")
+
+
+def block_wrong_kind(folder, kind):
+    """A block with a second transistor of the other kind inside the ring of the given kind, beside its own device."""
+    case = Block()
+    x = 0 if kind == "p" else BLOCK_STEP
+    case.place(OPPOSITE_RING[kind], x + 1000, 0)
+    return case.write(folder, f"block_wrong_kind_{kind}")
+
+
+
+def block_between(folder):
+    """A block with a third nfet between its two rings, inside neither."""
+    case = Block()
+    case.place("p", BLOCK_STEP // 2, 0)
+    return case.write(folder, "block_between")
+
+
+def block_across(folder, kind):
+    """A block with a strip of diffusion under no implant drawn from inside the ring of the given kind across its right side."""
+    case = Block()
+    x = KINDS_OF_RING.index(kind) * BLOCK_STEP
+    geometry.box(case.layout, case.cell, kit.DIFF, x + INNER.right - 500, -200, x + OUTER.right + 500, 200)
+    return case.write(folder, f"block_across_{kind}")
+
+
+def block_same_ports(folder):
+    """A block whose two rings both name GND, and the n ring's tap has no label GND."""
+    return Block().write(folder, "block_same_ports", ports=["GND", "GND"])
+
+
 def metal_gap(folder, kind, cut):
     """li or met1 removed across the top side in its middle, with the tap left whole."""
     case = Case(kind)
@@ -384,6 +466,8 @@ def main(argv=None):
             written += [cut_run(folder, cut, 2 * pitch - 5, order), cut_run(folder, cut, 2 * pitch + 5, order)]
     written += [open_twice(folder, "first"), open_twice(folder, "last"), via_label(folder), open_well(folder), missing_layout(folder), truncated_layout(folder), text_layout(folder),
                 garbled_statement(folder), unknown_kind(folder), no_rings(folder)]
+    written += [block(folder), block_between(folder), block_same_ports(folder)]
+    written += [case(folder, kind) for case in (block_wrong_kind, block_across) for kind in KINDS_OF_RING]
 
     # implant, well, label, outline and placement cases
     for kind in ("p", "n"):
