@@ -275,13 +275,13 @@ The runs below were made on 2026-12-22 on the 8-core machine.
      - Time
      - Run
    * - bench clock on the extracted layout at the 15 corners
-     - 10 min 21 s wall (76 min 9 s user)
-     - ``/usr/bin/time signoff sim signoff/skitile.toml clock -j 8``, with the extraction of ``phase_source``. One corner takes about 5 CPU minutes: the operating point about 25 s at tt_27, each of the 19 starts from the operating point or a forced state 9 s to 12 s, and the ramp start, 10.6 us long, about 100 s (the times between the raw files that tt_27 and ss_n40 wrote).
+     - 5 min 45 s wall (42 min 6 s user)
+     - ``/usr/bin/time -v signoff sim signoff/skitile.toml clock -j 8``, with the extraction of ``phase_source`` in its third sizing. One corner takes about 3 CPU minutes: the operating point about 7 s at tt_27, each of the 19 starts from the operating point or a forced state about 5 s, and the ramp start, 10.6 us long, about 57 s (the times between the raw files that tt_27 wrote); peak memory 0.5 GB.
    * - bench clock on the schematic at tt_27
-     - 4 min 34 s wall
-     - ``tests/test_clock.py::test_bench_agrees_with_a_grid_count``, one ngspice thread
+     - 5 min 15 s wall
+     - ``signoff sim signoff/skitile.toml clock --corner tt_27 --schematic``, one ngspice thread, third sizing; the schematic's ring runs four times faster than the layout's, so it takes more steps. ``tests/test_clock.py`` runs it once for its two grid-count tests.
    * - drc, lvs and pex of every cell with ``phase_source``
      - 1 min 22 s wall (3 min 47 s user)
      - ``signoff run signoff/skitile.toml --only drc,lvs,pex -j 8``; drc 80 s, pex 59 s, lvs 21 s
 
-In ``signoff run`` the clock rows add about 76 CPU minutes, about 10 minutes of wall time on 8 cores and about 38 minutes on 2. One start of 583 ns, about 10 s of CPU at tt_27, is the nearest measure of what the extracted phase source adds to one steady run over its 0.6 us window, against the plan's 2 CPU minutes for that run; the steady bench is not built, so that sum is not measured.
+In ``signoff run`` the clock rows add about 42 CPU minutes, about 6 minutes of wall time on 8 cores and about 21 minutes on 2. One start of 583 ns, about 5 s of CPU at tt_27, is the nearest measure of what the extracted phase source adds to one steady run over its 0.6 us window, against the plan's 2 CPU minutes for that run; the steady bench is not built, so that sum is not measured.

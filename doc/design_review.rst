@@ -16,7 +16,7 @@ The plan of the converter and the front end was reviewed before any design work,
      - An unstarved cross-coupled pair in each ring stage out-drives the starved inverters, and the ring freezes at tt, 27 C.
      - high
      - Starve the pair from the same bias at a fraction of the main current, and budget the slower ring. The revised phase source has no cross-coupled pair (case 11).
-     - The phase source is built (the phase source datasheet) and bench ``clock`` runs it from the DC point and 19 other starts at all 15 corners. On the extracted layout the ring oscillates from every start and corner, but at 2.1 MHz to 4.4 MHz rather than 9 MHz, so no output rises twice within the rows' window and the clock rows stand in ``signoff/pending`` (``skitile:spec:clock_frequency`` and the others), with the figures of the run ``signoff sim signoff/skitile.toml clock`` of 2026-12-22.
+     - The phase source is built (the phase source datasheet) and bench ``clock`` runs it from the DC point and 19 other starts at all 15 corners. On the extracted layout the ring oscillates from every start at every corner, at 7.0 MHz to 10.4 MHz against 9 MHz. Every start gives a figure at the four -40 C corners, but at 27 C and 125 C some starts leave an output without two rising edges in the rows' window, so the clock rows stand in ``signoff/pending`` (``skitile:spec:clock_frequency`` and the others), with the figures of the run ``signoff sim signoff/skitile.toml clock`` of 2026-12-22 (third sizing).
    * - 2
      - Under the open-finger fault LVS fails, so inner nets lose their names, and a bench that probes them is void.
      - high
@@ -79,7 +79,7 @@ Cases of the second review
      - The first plan's clock ring of four differential stages with one crossing latches with p = n in every stage (stages 1 and 3 high, 2 and 4 low). A schematic study at tt, 27 C held that state for 2 us, and the ring fell into it from its own DC point. With the starved pair at 1.2 times the main current, or with a small unstarved pair in stage 1, the state was gone but the ring froze with p and n apart.
      - high
      - The ring is replaced by a 5-stage single-ended ring at 2f with a toggling flop and three flops that follow it (the architecture, section 1.5). An odd ring has no stable DC state, and both states of the toggling flop lie on its one cycle.
-     - Replaced by the phase source's 5-stage single-ended ring of starved inverters, which has no cross-coupled pair and so no latched state (the phase source datasheet). Bench ``clock`` starts it from the DC point, from the ring forced all-high and alternating, from each of the 16 flop states and from VIN ramped up in 10 us, at all 15 corners. On the extracted layout the ring ran from every start at every corner in the run of 2026-12-22, too slowly for the rows, which stand in ``signoff/pending``. The dropped ring's study stays in the project as "Clock ring stopped state".
+     - Replaced by the phase source's 5-stage single-ended ring of starved inverters, which has no cross-coupled pair and so no latched state (the phase source datasheet). Bench ``clock`` starts it from the DC point, from the ring forced all-high and alternating, from each of the 16 flop states and from VIN ramped up in 10 us, at all 15 corners. On the extracted layout the ring ran from every start at every corner in the run of 2026-12-22 (third sizing); the rows stand in ``signoff/pending``, because at 27 C and 125 C some starts do not complete the measure within the window. The dropped ring's study stays in the project as "Clock ring stopped state".
    * - 12
      - The planned Verilog-A model sets VOUT only and draws no current from VIN, so a user's rectifier looks unloaded, and a VOUT-only comparison passes it.
      - high
@@ -102,7 +102,7 @@ Cases of the review of the revised clock generator
      - A self-biased MOS-only reference (a beta multiplier with a 0.42/20 um triode nfet as its resistor) drew 8.6 pA at 19 us, after VIN had ramped from 0 V to 1.8 V in 10 us at tt, 27 C. The ring got no current, and VOUT stayed near 0 V. The DC point finds the running state, so no forced start shows the case.
      - high
      - The reference has a start-up circuit that leaves the zero-current state while VIN ramps up and draws no current once the reference runs. The clock bench adds a start from VIN ramped up from 0 V in 10 us with every bias node at 0 V, at every corner.
-     - The reference and its start-up circuit are part of the phase source, and bench ``clock`` holds the ramp start at every corner. In the run of 2026-12-22 on the extracted layout the ring ran before the ramp's end at all 15 corners (R0's first rise through 0.9 V between 6.5 us at ff_n40 and 9.95 us at fs_n40); its rows stand in ``signoff/pending`` with the others.
+     - The reference and its start-up circuit are part of the phase source, and bench ``clock`` holds the ramp start at every corner. In the run of 2026-12-22 on the extracted layout (third sizing) the ring ran before the ramp's end at all 15 corners (R0's first rise through 0.9 V between 5.0 us at sf_125 and 7.5 us at ss_n40); its rows stand in ``signoff/pending`` with the others.
    * - 14
      - A mock stage of 675 transistors and 200 MiM units, driven by the first revision's ring at 4f (40 MHz), took 54 s for 600 ns at the 200 ps step that 1 % frequency accuracy needs. Ideal phases took 24.6 s, and the steady budget is 45 s. A nonoverlap case took 58 s against its 15 s.
      - high
@@ -112,7 +112,7 @@ Cases of the review of the revised clock generator
      - The first revision's phase source drew 17.0 uW at tt, 27 C and 29.9 uW at ff, 125 C (about 7 uW of it static), against a budget of 15 uW. The plan's loss figures then give 66.1 % efficiency at tt, 27 C and 57.4 % at ff, 125 C, below the 58 % design target.
      - medium
      - Ring and flops run at 2f, within 12 uW at tt, 27 C and 22 uW at ff, 125 C, measured on the extracted layout. The sizing code takes each corner's measured clock power.
-     - The sizing code takes 22 uW of clock at every corner until the clock bench gives a figure at each (``plan:check:clock_into_sizing``), and its lowest efficiency is 68.2 % at ff_125 with the fastest clock (the converter sizing datasheet). On the extracted layout the phase source drew 12.0 uW at tt_27 and 12.7 uW at ff_125 over OUT0's last period of the ramp start, with the ring at a third of its frequency (``skitile:spec:clock_power_typical``). Row b at ff_125 waits for the bench steady (``skitile:spec:b_efficiency``).
+     - The sizing code takes 22 uW of clock at every corner until the clock bench gives a figure at each (``plan:check:clock_into_sizing``), and its lowest efficiency is 68.2 % at ff_125 with the fastest clock (the converter sizing datasheet). On the extracted layout the phase source drew 32.5 uW to 36.4 uW at tt_27 and 37.9 uW to 46.6 uW at ff_125, about three times its budget, most of it in the extracted wiring of the starved inverters, the flops and the taps (``skitile:spec:clock_power_typical`` and ``skitile:spec:clock_power_hot``). Row b at ff_125 waits for the bench steady (``skitile:spec:b_efficiency``).
    * - 16
      - The sizing assumed 50 % duty. With phases of 5/8 and 3/8, R_FSL is 47.9 Ohm rather than 45.3 Ohm, and the best widths move (S2 to 38.6 um, S8 to 18.1 um).
      - low

@@ -113,7 +113,7 @@ MIRROR_UNITS = 2
 DIODE = (4.0, 1.0)
 MULTIPLIED = (16.0, 1.0)
 GATE_DIODE = (0.84, 8.0)
-GATED = (0.84, 6.0)
+GATED = (0.84, 3.0)
 RESISTOR = (0.84, 16.0)
 SERIES = 4
 
@@ -124,9 +124,10 @@ RELEASE = (0.84, 8.0)
 KICK = (2.0, 0.5)
 
 # ring stage: the supply fingers of the main inverter, and the sharpening and final inverters' multiples of them
-SUPPLY = 10
-SHARP = 0.5
-FINAL = 2
+# (7, 14 and 10 fingers); the third sizing of the phase source datasheet
+SUPPLY = 7
+SHARP = 2
+FINAL = 10 / 7
 RING_INPUT = (0.84, 0.25)
 
 # logic at L = 0.25 um: inverters as (n, p), the transmission gates and the NOR gate

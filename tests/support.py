@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 
 import klayout.db as db
 import pytest
@@ -126,3 +127,11 @@ def post(main, folder, capsys):
 def printed_figures(output):
     """{name: value} of the lines "name = value" that a post script prints."""
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
+
+
+def spec_limit(name, bound):
+    """One bound of the row of signoff/skitile.toml named name."""
+    with open(ROOT / "signoff" / "skitile.toml", "rb") as file:
+        rows = [row for row in tomllib.load(file)["spec"] if row["name"] == name]
+    assert len(rows) == 1, f"signoff/skitile.toml has {len(rows)} rows named {name}"
+    return rows[0][bound]

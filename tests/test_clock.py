@@ -5,23 +5,15 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 import pytest
 
 from skitile import ROOT, clock, sizing, spice, waveforms
 from tests import support
-from tests.support import printed_figures
+from tests.support import printed_figures, spec_limit
 
 DECK = ROOT / "tests" / "cases" / "clock_outputs.sp"
-
-
-def spec_limit(name, bound):
-    with open(ROOT / "signoff" / "skitile.toml", "rb") as file:
-        rows = [row for row in tomllib.load(file)["spec"] if row["name"] == name]
-    assert len(rows) == 1, f"signoff/skitile.toml has {len(rows)} rows named {name}"
-    return rows[0][bound]
 
 
 # hold the design point's clock and two periods of the slowest clock the rows allow
@@ -436,25 +428,29 @@ AGREEMENT = 0.005
 GRID = 10e-12
 
 
-def grid_count(time, wave, level, start, stop):
-    """(frequency, duty) from wave sampled on a uniform grid over [start, stop], between its first and last rising edge."""
+def grid_count(time, wave, level, start, stop, last=False):
+    """(frequency, duty) from wave sampled on a uniform grid over [start, stop], between its first and last rising edge,
+    or over its last whole cycle alone when last is set."""
     grid = np.arange(start, stop, GRID)
     high = np.interp(grid, time, wave) > level
     edges = np.nonzero(high[1:] & ~high[:-1])[0] + 1
     assert edges.size >= 2, f"{edges.size} rising edges on the grid"
+    if last:
+        edges = edges[-2:]
     period = (grid[edges[-1]] - grid[edges[0]]) / (edges.size - 1)
     duty = np.count_nonzero(high[edges[0]:edges[-1]]) / (edges[-1] - edges[0])
     return 1 / period, duty
 
 
-def check_against_the_grid(raw, posted):
+def check_against_the_grid(raw, posted, last=False):
     """Hold the script's frequency and duty of OUT0 and R0 in posted to a grid count of raw, a start from 0 s."""
     waves = waveforms.read_raw(raw, [clock.TRACES["out0"], clock.TRACES["r0"], "v(vin)"])
     level = waves["v(vin)"][-1] / 2
     for signal in ("out0", "r0"):
-        frequency, duty = grid_count(waves["time"], waves[clock.TRACES[signal]], level, 0.0, WINDOW)
+        frequency, duty = grid_count(waves["time"], waves[clock.TRACES[signal]], level, 0.0, WINDOW, last)
         mhz, duty_pct = posted[signal]
-        print(f"{signal}: script {mhz:.4f} MHz {duty_pct:.2f} %, grid count {frequency / 1e6:.4f} MHz {100 * duty:.2f} %")
+        print(f"{signal}: script {mhz:.4f} MHz {duty_pct:.2f} %, grid count {frequency / 1e6:.4f} MHz {100 * duty:.2f} %"
+              f"{' over the last cycle' if last else ''}")
         assert mhz == pytest.approx(frequency / 1e6, rel=AGREEMENT)
         assert duty_pct == pytest.approx(100 * duty, rel=AGREEMENT)
 
@@ -463,6 +459,7 @@ def test_grid_count_of_the_clean_run(tmp_path, clean, clean_ramp, capsys):
     code, output, _ = post(populate(tmp_path, clean, clean_ramp), capsys)
     assert code == 0
     check_against_the_grid(clean, start_lines(output)["dc"])
+    check_against_the_grid(clean, start_lines(output)["dc"], last=True)
 
     # show that the grid count tells a 1 % slower clock
     waves = waveforms.read_raw(clean, ["v(out0)"])
@@ -470,26 +467,36 @@ def test_grid_count_of_the_clean_run(tmp_path, clean, clean_ramp, capsys):
     assert frequency != pytest.approx(0.99 * FREQUENCY, rel=AGREEMENT)
 
 
-# Listed miss: on the schematic at tt_27 the script's OUT0 (5.27 MHz over its last cycle) and the grid count over the
-# whole window (5.14 MHz from the first rising edge to the last) differ by 2.4 %, because the ring is still settling
-# within the window.
-@pytest.mark.xfail(strict=True, reason="the ring still settles within the window, so its last cycle and the whole window's count differ")
-def test_bench_agrees_with_a_grid_count(tmp_path):
+@pytest.fixture(scope="module")
+def schematic_dc(tmp_path_factory):
+    """The raw file of start dc and the post script's line for it, from bench clock on the schematic at tt_27."""
     if not (ROOT / "benches" / "clock.sp").is_file():
         pytest.fail("benches/clock.sp is missing, so bench clock cannot run")
-    # The rows stand in signoff/pending, and two starts give no measure at tt_27 on the schematic, so signoff sim
-    # exits 1 here; this test holds only the post script's line of start dc against a count of the same raw file.
-    command = ["signoff", "sim", "signoff/skitile.toml", "clock", "--corner", "tt_27", "--schematic", "--out", str(tmp_path)]
+    folder = tmp_path_factory.mktemp("schematic")
+    # The clock rows stand in signoff/pending, so signoff sim may exit 1 here; these tests hold only the post
+    # script's line of start dc against a count of the same raw file.
+    command = ["signoff", "sim", "signoff/skitile.toml", "clock", "--corner", "tt_27", "--schematic", "--out", str(folder)]
     if shutil.which(command[0]) is None:
         pytest.fail(f"{command[0]} is not on PATH, so bench clock cannot run")
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=20 * 60, stdin=subprocess.DEVNULL)
     print(f"signoff sim exited {done.returncode}")
-    raws = sorted(tmp_path.rglob("clock_dc.raw"))
-    assert len(raws) == 1, f"{len(raws)} files named clock_dc.raw under {tmp_path}"
+    raws = sorted(folder.rglob("clock_dc.raw"))
+    assert len(raws) == 1, f"{len(raws)} files named clock_dc.raw under {folder}"
 
     # read the post script's line of start dc from the run's post.log
     log = raws[0].parent / "post.log"
     assert log.is_file(), f"bench clock leaves no {log.name} beside {raws[0].name}"
     lines = start_lines(log.read_text())
     assert "dc" in lines, f"{log} holds no line of start dc"
-    check_against_the_grid(raws[0], lines["dc"])
+    return raws[0], lines["dc"]
+
+
+def test_bench_agrees_with_a_grid_count_of_the_last_cycle(schematic_dc):
+    check_against_the_grid(*schematic_dc, last=True)
+
+
+# Listed miss: on the schematic at tt_27 the script's last cycle and a grid count over the whole window, from the first
+# rising edge to the last, differ by more than 0.5 %, because the ring is still settling within the window.
+@pytest.mark.xfail(strict=True, reason="the ring still settles within the window, so its last cycle and the whole window's count differ")
+def test_bench_agrees_with_a_grid_count(schematic_dc):
+    check_against_the_grid(*schematic_dc)

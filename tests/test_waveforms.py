@@ -5,23 +5,15 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 import pytest
 
 from skitile import ROOT, spice, waveforms
 from tests import support
-from tests.support import printed_figures
+from tests.support import printed_figures, spec_limit
 
 DECK = ROOT / "tests" / "cases" / "waveforms_gates.sp"
-
-
-def spec_limit(name, bound):
-    with open(ROOT / "signoff" / "skitile.toml", "rb") as file:
-        rows = [row for row in tomllib.load(file)["spec"] if row["name"] == name]
-    assert len(rows) == 1, f"signoff/skitile.toml has {len(rows)} rows named {name}"
-    return rows[0][bound]
 
 
 NONOVERLAP_MIN_PS = spec_limit("cell_nonoverlap", "min")

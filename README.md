@@ -20,7 +20,7 @@ Every device is drawn by the kit's own Magic generators from a Tcl script that s
 | pair_p192 | two pfet_01v8 of 24 fingers of 8 um, L = 0.3 um, in ABBA six times with end dummies | 192 um each | D1 D2 G1 G2 S B | n+ tap ring in the n-well, on B | input pair of the front end's amplifier, which suits only the rail's 0.66 V end |
 | mirror_n4 | nfet_01v8 1:4 mirror, 2 and 8 fingers of 2 um, L = 4 um, in OOROO with end dummies | 4 uA from 1 uA | IN OUT S B | p+ tap ring in the substrate, on B | 1:4 bias mirror, such as the one through which the phase source's ring takes its starving current |
 | mirror_p4 | pfet_01v8 1:4 mirror, 2 and 8 fingers of 2 um, L = 2 um, in OOROO with end dummies | 4 uA from 1 uA | IN OUT S B | n+ tap ring in the n-well, on B | 1:4 bias mirror, like mirror_n4 |
-| phase_source | 5-stage starved ring at 2f with taps R0 and R2, four flops, four output gates and a MOS-only reference with its start-up, all of switch and mirror cells drawn without their own rings | 8044 um2 | VIN GND OUT0 OUT1 OUT2 OUT3 | a ring around each group of rows, from the guard-ring generator | the converter's four interleaving clocks at f; its clock rows are not met on the extracted layout yet ([Phase source](doc/phase_source.rst)) |
+| phase_source | 5-stage starved ring at 2f with taps R0 and R2, four flops, four output gates and a MOS-only reference with its start-up, all of switch and mirror cells drawn without their own rings | 7709 um2 | VIN GND OUT0 OUT1 OUT2 OUT3 | a ring around each group of rows, from the guard-ring generator | the converter's four interleaving clocks at f; its clock rows are not met on the extracted layout yet ([Phase source](doc/phase_source.rst)) |
 
 A switch has shared source and drain diffusions, and its current leaves every stripe along the stripe's whole length. Each drain stripe feeds a met2 tine through via1, and the tine runs up to the D bus. Each source stripe feeds a met3 tine through stacks of mcon, via1 and via2, and the tine runs down to the S bus. The gate contacts at both ends of the fingers are joined by met1 straps and a bar. `Switch.sized` splits a total width into the fewest fingers that keep the converter's peak current within the design density. switch_n10 and switch_p39 are checked by drc, lvs and pex like the others, and no bench measures them. Ports are labelled on metal in the top cell. The design, figures and limits are in [Switch cells](doc/switch.rst).
 
