@@ -58,13 +58,13 @@ Figures
      - 7.02 MHz (ss_125) to 10.39 MHz (fs_n40)
    * - OUT0 to OUT3
      - 17.2 MHz to 17.5 MHz (start dc)
-     - 4.18 MHz to 5.22 MHz at the four -40 C corners; down to 2.51 MHz (ff_125) in the first cycle after a forced flop state
+     - 4.18 MHz to 5.22 MHz at the four -40 C corners; down to 2.51 MHz (ff_125, start dc) in the first cycle after a start
    * - output duty
      - 57.0 % to 62.2 % (start dc)
-     - 58.4 % to 61.0 % at -40 C; up to 74.5 % after a forced flop state
+     - 58.4 % to 61.0 % at -40 C; up to 74.5 % in the first cycle after a start
    * - spacing
      - 84.5 to 95.1 degrees (start dc)
-     - 85.5 to 95.5 degrees at -40 C; 61.7 to 165.9 degrees after a forced flop state
+     - 85.5 to 95.5 degrees at -40 C; 61.7 to 165.9 degrees in the first cycle after a start
    * - ring duty
      - 48.2 % to 53.1 %
      - 48.5 % to 52.3 %
@@ -75,7 +75,7 @@ Figures
      - 8 of 20
      - all 20 at ff_n40, fs_n40, ss_n40 and tt_n40; 1 (sf_125) to 19 (ff_27) of 20 elsewhere
 
-The extracted column is the post script's lines of every start that gave a measure in ``signoff sim signoff/skitile.toml clock -j 8`` (2026-12-22, third sizing). The ring runs from every start at every corner of that run: R0 rises at least three times within the window of every start. What fails is the window: at 27 C and 125 C the ring runs at 7.0 MHz to 9.2 MHz, and slower in its first periods after a start, so an output's second rise, or OUT0's return after OUT3, falls past 556 ns. Where a start from a forced flop state does measure there, its one whole cycle holds the flops' first correction, which gives the low frequencies, high duties and wide spacings above. The schematic column is the post script's lines in ``signoff sim signoff/skitile.toml clock --corner tt_27 --schematic`` (2026-12-22, third sizing). Without the extracted wiring the ring runs four times faster than on the layout, and in 12 of the 20 starts the flops do not settle into their order within the window: OUT0 of start flops_0000 rises at irregular intervals of 33 ns to 70 ns while R0 rises every 32 ns to 41 ns. From the DC start they run in order (17.2 MHz, spacing 84.5 to 95.1 degrees). The flops were not studied further at that rate, which the layout never reaches.
+The extracted column is the post script's lines of every start that gave a measure in ``signoff sim signoff/skitile.toml clock -j 8`` (2026-12-22, third sizing). The ring runs from every start at every corner of that run: R0 rises at least three times within the window of every start. What fails is the window: at 27 C and 125 C the ring runs at 7.0 MHz to 9.2 MHz, and slower in its first periods after a start, so an output's second rise, or OUT0's return after OUT3, falls past 556 ns. Where a start does measure there, its one whole cycle holds the flops' first settling from the start's state, which gives the low frequencies, high duties and wide spacings above: in start dc at ff_125, OUT3 leaves its operating-point level upward within 1 ns, and the post script counts that as its first rise. The schematic column is the post script's lines in ``signoff sim signoff/skitile.toml clock --corner tt_27 --schematic`` (2026-12-22, third sizing). Without the extracted wiring the ring runs four times faster than on the layout, and in 12 of the 20 starts the flops do not settle into their order within the window: OUT0 of start flops_0000 rises at irregular intervals of 33 ns to 70 ns while R0 rises every 32 ns to 41 ns. From the DC start they run in order (17.2 MHz, spacing 84.5 to 95.1 degrees). The flops were not studied further at that rate, which the layout never reaches.
 
 Sizing history
 --------------
@@ -111,9 +111,9 @@ Three sizings were run on the extracted layout. The first two are recorded here 
      - 27.0 uW to 35.7 uW
      - 32.5 uW to 36.4 uW
 
-Each column is one run of ``signoff sim signoff/skitile.toml clock -j 8`` on the extracted layout (2026-12-22); the first sizing's figures are read from the ramp start's last periods, since no start gave a measure. The first sizing starved the sharpening inverter at half the main current, and its output node, with about 7 fF of extracted wiring, set the largest share of each stage's delay: the ring ran at a third of the schematic's frequency. The second raised the sharpening and final inverters' currents, which brought the ring to 9 MHz at tt_27 but left a spread of 1.60 between its slowest and fastest corners, against 1.5 for the row. The third halved the VG-gated resistor nfet's length, which flattened the temperature trend (1.18 from tt, -40 C to tt, 125 C, against 1.31) and let the supply fingers fall. Both the resistor's length and the fingers were chosen from transients of the extracted cell alone at seven corners, run outside the project, before each sizing's run above.
+Each column is one run of ``signoff sim signoff/skitile.toml clock -j 8`` on the extracted layout (2026-12-22); the first sizing's figures are read from the ramp start's last periods, since no start gave a measure. The first sizing starved the sharpening inverter at half the main current, and its output node, with about 7 fF of extracted wiring, set the largest share of each stage's delay: the ring ran at a third of the schematic's frequency. The second raised the sharpening and final inverters' currents, which brought the ring near 9 MHz at tt_27 (6.93 MHz to 9.06 MHz over its starts) but left a spread of 1.60 between its slowest and fastest corners, against 1.5 for the row. The third halved the VG-gated resistor nfet's length, which flattened the temperature trend (1.18 from tt, -40 C to tt, 125 C, against 1.31) and let the supply fingers fall. Both the resistor's length and the fingers were chosen from transients of the extracted cell alone at seven corners, run outside the project, before each sizing's run above.
 
-What remains. The ring's spread over corners (1.48) fits the row's 1.5 only with the centre exactly placed, and its first periods after a start are slower than its steady ones (149 ns against 132 ns for the first and the fourth at sf_27 from start flops_0000), so the outputs at 27 C and 125 C do not complete the measure in two periods of 0.8 f. The power comes from the extracted wiring: the starved inverters' inner supply nodes carry about 230 fF, the flops and output gates about 350 fF and the taps R0, R0B, R2 and R2B about 170 fF (Magic's extraction of the third sizing), all switching at 2f or f; the schematic's devices alone draw 45.6 uW to 51.2 uW, but at four times the frequency. Shorter wiring between each starved inverter's supply and input devices, which the block engine now routes through the row channels, is the next step for both.
+What remains. The ring's spread over corners (1.48) fits the row's 1.5 only with the centre exactly placed, and its first periods after a start are slower than its steady ones (149 ns against 132 ns for the first and the fourth at sf_27 from start flops_0000), so the outputs at 27 C and 125 C do not complete the measure in two periods of 0.8 f. The power comes from the extracted wiring: the starved inverters' inner supply nodes carry about 230 fF, the flops and output gates about 350 fF and the taps R0, R0B, R2 and R2B about 170 fF (Magic's extraction of the third sizing), all switching at 2f or f; the schematic's devices alone draw 45.6 uW to 51.2 uW, but at four times the frequency. The reference with its bias branches draws about 7.8 uW at tt_27 and 9.6 uW at ff_125 of its own: an operating point of the extracted cell with O0 held at GND, less the held stage's current into that source, run outside the project. Shorter wiring between each starved inverter's supply and input devices, which the block engine now routes through the row channels, is the next step for both.
 
 Limits
 ------
