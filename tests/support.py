@@ -1,6 +1,7 @@
 """Helpers shared by the layout and bench tests"""
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -135,3 +136,13 @@ def spec_limit(name, bound):
         rows = [row for row in tomllib.load(file)["spec"] if row["name"] == name]
     assert len(rows) == 1, f"signoff/skitile.toml has {len(rows)} rows named {name}"
     return rows[0][bound]
+
+
+def post_command_exits(module, folders):
+    """Run python -m module with SIGNOFF_DIR at each folder, and hold its exit code to the one given for that folder."""
+    for folder, expected in folders:
+        print(f"running python -m {module} with SIGNOFF_DIR at {folder.name}")
+        done = subprocess.run([sys.executable, "-m", module], cwd=ROOT, capture_output=True, text=True,
+                              timeout=60, stdin=subprocess.DEVNULL, env={**os.environ, "SIGNOFF_DIR": str(folder)})
+        print(f"exit code {done.returncode}: {(done.stdout + done.stderr).strip().splitlines()[-1]}")
+        assert done.returncode == expected

@@ -1,10 +1,8 @@
 """Phase source figures from synthetic outputs"""
 
-import os
 import re
 import shutil
 import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -414,12 +412,7 @@ def test_out0_after_out3_outside_the_window_fails(tmp_path, clean, clean_ramp, c
 def test_command_reads_signoff_dir(tmp_path, clean, clean_ramp):
     good, empty = populate(tmp_path / "good", clean, clean_ramp), tmp_path / "empty"
     empty.mkdir()
-    for folder, expected in ((good, 0), (empty, 1)):
-        print(f"running python -m skitile.clock with SIGNOFF_DIR at {folder.name}")
-        done = subprocess.run([sys.executable, "-m", "skitile.clock"], cwd=ROOT, capture_output=True, text=True,
-                              timeout=60, stdin=subprocess.DEVNULL, env={**os.environ, "SIGNOFF_DIR": str(folder)})
-        print(f"exit code {done.returncode}: {(done.stdout + done.stderr).strip().splitlines()[-1]}")
-        assert done.returncode == expected
+    support.post_command_exits("skitile.clock", ((good, 0), (empty, 1)))
 
 
 # check the bench against a second count of its edges

@@ -1,10 +1,7 @@
 """Converter figures from gate waveforms"""
 
-import os
 import re
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -377,9 +374,4 @@ def test_command_reads_signoff_dir(base, tmp_path):
     good.mkdir()
     empty.mkdir()
     write_log(copy_raw(base, good), hand_efficiency_pct())
-    for folder, expected in ((good, 0), (empty, 1)):
-        print(f"running python -m skitile.waveforms with SIGNOFF_DIR at {folder.name}")
-        done = subprocess.run([sys.executable, "-m", "skitile.waveforms"], cwd=ROOT, capture_output=True, text=True,
-                              timeout=60, stdin=subprocess.DEVNULL, env={**os.environ, "SIGNOFF_DIR": str(folder)})
-        print(f"exit code {done.returncode}: {(done.stdout + done.stderr).strip().splitlines()[-1]}")
-        assert done.returncode == expected
+    support.post_command_exits("skitile.waveforms", ((good, 0), (empty, 1)))
