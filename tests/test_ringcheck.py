@@ -116,10 +116,9 @@ def test_block_of_two_rings_passes(tmp_path):
 @pytest.mark.parametrize("kind", KINDS)
 def test_device_in_the_ring_of_the_wrong_kind(tmp_path, kind):
     print(f"checking a block with a transistor of the other kind inside its {kind} ring")
-    other = {"p": "n", "n": "p"}[kind]
     found = findings(rings.block_wrong_kind(tmp_path, kind))
     assert len(found) == 1
-    assert found[0].startswith(f"block: device outside the ring: {'p' if kind == 'p' else 'n'} diffusion lies outside every {other} tap loop at (")
+    assert found[0].startswith(f"block: device outside the ring: {kind} diffusion lies outside every {ringcheck.OPPOSITE[kind]} tap loop at (")
 
 
 def test_device_between_two_rings(tmp_path):

@@ -27,6 +27,32 @@ IMPLANTS = {"p": kit.PSDM, "n": kit.NSDM}
 OPPOSITE = {"p": kit.NSDM, "n": kit.PSDM}
 
 
+def draw_device(layout, name, ring_kind):
+    """A small transistor in a cell of its own, of the kind whose body a ring of ring_kind ties: an nfet for a p ring,
+    a pfet for an n ring."""
+    device = layout.create_cell(name)
+    geometry.box(layout, device, kit.DIFF, -600, -300, 600, 300)
+    geometry.box(layout, device, kit.POLY, -75, -500, 75, 500)
+    geometry.box(layout, device, kit.NSDM if ring_kind == "p" else kit.PSDM, -725, -425, 725, 425)
+    return device
+
+
+def write_case(layout, cell, rings, folder, name, ports=None, shift=(0, 0)):
+    """Write the GDS and its ring statement, with each ring's port or the one given in ports, and the stated boxes
+    moved by shift in nm; return the statement's path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / f"{name}.gds"))
+    box = lambda one: [value / 1000 for value in (one.left + shift[0], one.bottom + shift[1], one.right + shift[0], one.top + shift[1])]
+    ports = ports or [one.port for one in rings]
+    statement = {"cell": cell.name, "layout": f"{name}.gds",
+                 "rings": [{"kind": one.kind, "port": port, "inner_um": box(one.inner), "outer_um": box(one.outer)}
+                           for one, port in zip(rings, ports)]}
+    path = folder / f"{name}.json"
+    path.write_text(json.dumps(statement, indent=1) + "\n")
+    return path
+
+
 class Case:
     """One cell with a small device in a ring tied to B, drawn as ring.draw draws it."""
 
@@ -35,13 +61,8 @@ class Case:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name or f"ring_{kind}")
-        self.device = self.layout.create_cell(f"device_{kind}")
-
         # draw a transistor in a subcell, so the check must flatten
-        implant = kit.NSDM if kind == "p" else kit.PSDM
-        geometry.box(self.layout, self.device, kit.DIFF, -600, -300, 600, 300)
-        geometry.box(self.layout, self.device, kit.POLY, -75, -500, 75, 500)
-        geometry.box(self.layout, self.device, implant, -725, -425, 725, 425)
+        self.device = draw_device(self.layout, f"device_{kind}", kind)
         self.place_device(0, 0)
 
         self.ring = ring.draw(self.layout, self.cell, INNER, kind, "B")
@@ -73,15 +94,7 @@ class Case:
 
     def write(self, folder, name, shift=(0, 0)):
         """Write the GDS and its ring statement, with the stated boxes moved by shift in nm; return the statement's path."""
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(folder / f"{name}.gds"))
-        box = lambda one: [value / 1000 for value in (one.left + shift[0], one.bottom + shift[1], one.right + shift[0], one.top + shift[1])]
-        statement = {"cell": self.cell.name, "layout": f"{name}.gds",
-                     "rings": [{"kind": self.kind, "port": "B", "inner_um": box(self.ring.inner), "outer_um": box(self.ring.outer)}]}
-        path = folder / f"{name}.json"
-        path.write_text(json.dumps(statement, indent=1) + "\n")
-        return path
+        return write_case(self.layout, self.cell, [self.ring], folder, name, shift=shift)
 
 
 def clean(folder, kind):
@@ -211,7 +224,6 @@ def stray_device(folder, kind):
 # a block of two rings side by side, as a composed block draws its row groups
 BLOCK_STEP = 8000
 KINDS_OF_RING = ("p", "n")
-OPPOSITE_RING = {"p": "n", "n": "p"}
 
 
 class Block:
@@ -221,7 +233,7 @@ class Block:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
-        self.devices = {kind: self.device(kind) for kind in KINDS_OF_RING}
+        self.devices = {kind: draw_device(self.layout, f"device_in_{kind}", kind) for kind in KINDS_OF_RING}
         self.rings = []
         for number, (kind, port) in enumerate((("p", "GND"), ("n", "VIN"))):
             self.place(kind, number * BLOCK_STEP, 0)
@@ -230,30 +242,11 @@ class Block:
             tap = self.rings[-1].outer
             geometry.label(self.layout, self.cell, kit.MET1, port, (tap.left + inner.left) // 2, 0)
 
-    def device(self, ring_kind):
-        """A transistor whose body the ring of ring_kind ties: an nfet for a p ring, a pfet for an n ring."""
-        device = self.layout.create_cell(f"device_in_{ring_kind}")
-        geometry.box(self.layout, device, kit.DIFF, -600, -300, 600, 300)
-        geometry.box(self.layout, device, kit.POLY, -75, -500, 75, 500)
-        geometry.box(self.layout, device, kit.NSDM if ring_kind == "p" else kit.PSDM, -725, -425, 725, 425)
-        return device
-
     def place(self, ring_kind, x, y):
         self.cell.insert(db.CellInstArray(self.devices[ring_kind].cell_index(), db.Trans(db.Vector(x, y))))
 
     def write(self, folder, name, ports=None):
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(folder / f"{name}.gds"))
-        box = lambda one: [value / 1000 for value in (one.left, one.bottom, one.right, one.top)]
-        ports = ports or [one.port for one in self.rings]
-        statement = {"cell": self.cell.name, "layout": f"{name}.gds",
-                     "rings": [{"kind": one.kind, "port": port, "inner_um": box(one.inner), "outer_um": box(one.outer)}
-                               for one, port in zip(self.rings, ports)]}
-        path = folder / f"{name}.json"
-        path.write_text(json.dumps(statement, indent=1) + "\n")
-        return path
-
+        return write_case(self.layout, self.cell, self.rings, folder, name, ports=ports)
 
 
 def block(folder):
@@ -265,9 +258,8 @@ def block_wrong_kind(folder, kind):
     """A block with a second transistor of the other kind inside the ring of the given kind, beside its own device."""
     case = Block()
     x = 0 if kind == "p" else BLOCK_STEP
-    case.place(OPPOSITE_RING[kind], x + 1000, 0)
+    case.place(ringcheck.OPPOSITE[kind], x + 1000, 0)
     return case.write(folder, f"block_wrong_kind_{kind}")
-
 
 
 def block_between(folder):
