@@ -156,3 +156,8 @@ Cases of the review of the landed primitives
      - high
      - The architecture, section 7, budgets from the proxy: KLU, a 0.6 us window from predicted node voltages, every row of a corner from one steady run, arrays with few terminals on their bottom node, faulted copies extracted side by side. Nothing is dropped, and the converter stays on "rc".
      - Not built yet. The timing of the first extracted steady run covers it, and needs the 4-cell converter and the bench steady (``plan:cell:sc_converter``, ``plan:bench:steady``). The compute budget page gives the architecture's revised estimate as an estimate.
+   * - 22
+     - Under the kit's mismatch samples at tt, 27 C the phase source's clock spreads far beyond the corners' range.
+     - medium
+     - The phase source and sizing datasheets state it among their limits.
+     - No bench runs the clock under mismatch.

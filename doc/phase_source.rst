@@ -119,6 +119,7 @@ Limits
 ------
 
 - Every clock row (``clock_frequency`` to ``clock_power_hot``) is unmet on the extracted layout and stands in ``signoff/pending`` with its figure: the rows of duty, spacing and ring duty read within their limits wherever the outputs settle, but each fails at the corners where some start gives no figure.
+- Device mismatch spreads the frequency far beyond the corners' range, because the reference's current follows the threshold mismatch of its small devices. Many mismatch samples at tt, 27 C run outside the frequency row's 20 %, and at the fastest of them the converter's efficiency with the clock falls below row b's 55 %. No row of this release holds the clock under mismatch.
 - The phase source draws 32.5 uW to 36.4 uW at tt_27 and up to 46.6 uW at ff_125, about three times its budget.
 - The sizing code still takes the plan's 20 % clock spread and 22 uW of clock at every corner (``plan:check:clock_into_sizing``).
 - On the schematic, whose ring runs four times faster than the layout's, the flops lose their order in 12 of 20 starts.

@@ -191,7 +191,7 @@ Known limits
 ------------
 
 - The ripple factor is one cell's measured ripple taken over to four cells by the impulse model. The 4-cell converter's bench steady gives the figure that counts, and the schematic cell has no wiring or wells.
-- The clock's spread is taken as 20 % at every corner, and its power as 22 uW, the larger of the phase source's budgets. The clock generator's bench will give each corner's own frequency and power.
+- The clock's spread is taken as 20 % at every corner, and its power as 22 uW, the larger of the phase source's budgets. The clock generator's bench will give each corner's own frequency and power. Device mismatch in the phase source spreads the clock far wider than this, and the sizing holds none of it.
 - The model takes R_out from the two limits and does not follow each phase's settling. The capacitor stack's settling row (the capacitor stack datasheet, section Settling) misses for that reason.
 - The area allowances for wiring, drivers and logic stand until the floorplan exists. The clock budget covers the phase source only. The converter cell's bench draws 1.4 uW more per cell than the sizing's gate drive at tt, 27 C, which the non-overlap generator and the drivers' first stages use (the converter cell datasheet).
 - The driver leakage is an estimate (18.0 uW of the 22.6 uW at ff_125 with the fastest clock). The plan's one run of switches and drivers drew about 29 uW at about 130 um of switch per cell.
